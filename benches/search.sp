@@ -41,9 +41,9 @@ cw_done n_done 0 5f
 .control
 save v(rf_out) v(n_clk) v(n_rst) v(n_done) v(n_b0) v(n_b1) v(n_b2) v(n_b3) v(vdd_pin)
 + v(vpa_pin) i(vrfc) v(vdd_src) i(vdds) v(vpa_src) i(vpas)
-+ v(drain_pad) v(xdut.xsw.mid) v(xdut.xsw.cg) v(xdut.gate)
-+ v(xdut.xbank.n0) v(xdut.xbank.n1) v(xdut.xbank.n2) v(xdut.xbank.n3)
-+ v(xdut.xbank.g0) v(xdut.xbank.g1) v(xdut.xbank.g2) v(xdut.xbank.g3)
++ v(drain_pad) v(xdut.mid) v(xdut.cg) v(xdut.gate)
++ v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.n3)
++ v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3)
 run
 
 * MEASURED VECTORS
@@ -60,18 +60,18 @@ let prfc = v(vpa_pin) * i(vrfc)
 let ptotal = -v(vdd_src) * i(vdds) - v(vpa_src) * i(vpas)
 
 * DEVICE STRESS
-let vds_hv_cascode = v(drain_pad) - v(xdut.xsw.mid)
-let vdg_hv_cascode = v(drain_pad) - v(xdut.xsw.cg)
-let vds_hv_bank0 = v(xdut.xbank.n0)
-let vds_hv_bank1 = v(xdut.xbank.n1)
-let vds_hv_bank2 = v(xdut.xbank.n2)
-let vds_hv_bank3 = v(xdut.xbank.n3)
-let vdg_hv_bank0 = v(xdut.xbank.n0) - v(xdut.xbank.g0)
-let vdg_hv_bank1 = v(xdut.xbank.n1) - v(xdut.xbank.g1)
-let vdg_hv_bank2 = v(xdut.xbank.n2) - v(xdut.xbank.g2)
-let vdg_hv_bank3 = v(xdut.xbank.n3) - v(xdut.xbank.g3)
-let vds_sw_switch = v(xdut.xsw.mid)
-let vdg_sw_switch = v(xdut.xsw.mid) - v(xdut.gate)
+let vds_hv_cascode = v(drain_pad) - v(xdut.mid)
+let vdg_hv_cascode = v(drain_pad) - v(xdut.cg)
+let vds_hv_bank0 = v(xdut.n0)
+let vds_hv_bank1 = v(xdut.n1)
+let vds_hv_bank2 = v(xdut.n2)
+let vds_hv_bank3 = v(xdut.n3)
+let vdg_hv_bank0 = v(xdut.n0) - v(xdut.g0)
+let vdg_hv_bank1 = v(xdut.n1) - v(xdut.g1)
+let vdg_hv_bank2 = v(xdut.n2) - v(xdut.g2)
+let vdg_hv_bank3 = v(xdut.n3) - v(xdut.g3)
+let vds_sw_switch = v(xdut.mid)
+let vdg_sw_switch = v(xdut.mid) - v(xdut.gate)
 
 write search.raw vout clk rst_n done b0 b1 b2 b3 vddv prfc ptotal
 + vds_hv_cascode vdg_hv_cascode vds_hv_bank0 vds_hv_bank1 vds_hv_bank2 vds_hv_bank3

@@ -5,12 +5,19 @@
 * DRIVER
 xin rf_in in_out vdd vss pa_input
 xtaper in_out taper_out vdd vss pa_taper
-xdrv taper_out gate vdd vss pa_drv_final
 
-* SWITCH, BANK AND OUTPUT NETWORK
-xsw gate drain vdd vss pa_switch
-xbank drain b0 b1 b2 b3 vdd vss pa_bank
+* CORE AND OUTPUT NETWORK
+xcore taper_out drain b0 b1 b2 b3 vdd vss gate mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
 xout drain rf_out vss pa_outnet
+
+* CORE RAIL DECOUPLING
+* 200 pF on the die. Half of it is damped by 1 ohm, so the rail does not
+* ring against the 1 nH supply lead.
+xcdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+xcdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+xcdec3 vdd dec_damp sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+xcdec4 vdd dec_damp sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+xrdec dec_damp vss sky130_fd_pr__res_generic_po w=48 l=1
 
 * DETECTION
 xdet rf_out vdet vdd vss pa_det
@@ -22,9 +29,6 @@ xclkbuf clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkbuf_4
 xlogic clkb rst_n better b0 b1 b2 b3 load done vdd vss cal_logic
 
 * WIRE LOADS
-* drain strap from the cascode to the bank and the L2 pad
-cw_drain drain vss 60f
-cw_gate gate vss 40f
 cw_rf_out rf_out vss 30f
 cw_vdet vdet vss 10f
 cw_vhold vhold vss 5f

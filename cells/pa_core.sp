@@ -1,0 +1,105 @@
+* The drawn core: final driver, cascoded switch with its gate bypass, and
+* the shunt bank. The nodes that the stress rows probe (switch gate, cascode
+* source and gate, the bank's switched nodes and gates) are ports, so a
+* bench finds them under the same names on the schematic and on the
+* extracted netlist.
+.subckt pa_core in drain b0 b1 b2 b3 vdd vss gate mid cg n0 n1 n2 n3 g0 g1 g2 g3
+
+* FINAL DRIVER
+* Its own rail vdrv, fed from vdd through a small poly resistor: the mean
+* gate current drops vdrv, so the switch gate's high level sits below vdd
+* and |vdg| of the thin switch stays under 1.98 V at ff_cold.
+* 8 ohm: about 60 mV drop at the 7 mA gate current of ff_cold
+xrfeed vdd vdrv sky130_fd_pr__res_generic_po w=6 l=1
+* 40 pF holds the per-cycle gate charge to under 70 mV of ripple
+xcdrv vdrv dmp sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+* 1 ohm damps the decap against the supply lead
+xrdmp dmp vss sky130_fd_pr__res_generic_po w=48 l=1
+* Wn 150u: 40 ps fall into the 1.5 pF gate of the 800u switch
+xmdn gate in vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+* Wp 380u: 2.5 times Wn, for a duty near 50%
+xmdp gate in vdrv vdd sky130_fd_pr__pfet_01v8 w=380 l=0.15 nf=76 ad=55.1 as=56.55 pd=402 ps=412.6
+
+* SWITCH
+* W 800u in 10u fingers: 1.0 ohm at tt, 1.4 ohm at ss_hot
+xmsw mid gate vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+
+* CASCODE
+* W 2520u, L 0.5u in three instances, because the kit's bins end at 1 mm
+xmcas1 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=840 l=0.5 nf=56 ad=268.8 as=278.4 pd=875.8 ps=907.1
+xmcas2 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=840 l=0.5 nf=56 ad=268.8 as=278.4 pd=875.8 ps=907.1
+xmcas3 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=840 l=0.5 nf=56 ad=268.8 as=278.4 pd=875.8 ps=907.1
+
+* CASCODE GATE
+* 60 pF beside the cascode, about 40 times the 1.6 pF that couples the
+* drain swing into cg
+xrcg vdd cg sky130_fd_pr__res_generic_po w=2.5 l=1
+xccg1 cg vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+xccg2 cg vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+
+* BANK
+* Identical 5.6u MIM units, 1, 2, 4 and 8 to a bit, each bit switched to
+* ground by an nfet_g5v0d10v5. Each switched node is biased from the drain
+* through high_po, so its mean sits at vpa and its troughs stay above
+* ground while the switch is off. R times the node capacitance is about
+* 5 ns at every bit.
+xc0_0 drain n0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xms0 n0 g0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=12.8 as=19.2 pd=42.56 ps=63.84
+xrb0 drain n0 vss sky130_fd_pr__res_high_po w=0.35 l=70
+
+xc1_0 drain n1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc1_1 drain n1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xms1 n1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=25.6 as=32 pd=85.12 ps=106.4
+xrb1 drain n1 vss sky130_fd_pr__res_high_po w=0.35 l=35
+
+xc2_0 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc2_1 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc2_2 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc2_3 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xms2 n2 g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=51.2 as=57.6 pd=170.2 ps=191.5
+xrb2 drain n2 vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+
+xc3_0 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc3_1 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc3_2 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc3_3 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc3_4 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc3_5 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc3_6 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc3_7 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xms3 n3 g3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=102.4 as=108.8 pd=340.5 ps=361.8
+xrb3 drain n3 vss sky130_fd_pr__res_high_po w=0.35 l=9
+
+* BANK GATE BUFFERS
+* The gate of bit 3 is 0.5 pF, switched in about 1 ns.
+xmn0a nb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp0a nb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmn0b g0 nb0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp0b g0 nb0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmn1a nb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp1a nb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmn1b g1 nb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp1b g1 nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmn2a nb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp2a nb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmn2b g2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2b g2 nb2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmn3a nb3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp3a nb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmn3b g3 nb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp3b g3 nb3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* WIRE LOADS
+* Estimates until the layout is extracted: the gate wire from the driver
+* to the switch, and the drain strap from the cascode to the bank and the
+* L2 pad.
+cw_gate gate vss 100f
+cw_mid mid vss 40f
+cw_cg cg vss 20f
+cw_drain drain vss 120f
+cw_vdrv vdrv vss 40f
+cw_n0 n0 vss 2f
+cw_n1 n1 vss 4f
+cw_n2 n2 vss 8f
+cw_n3 n3 vss 16f
+.ends pa_core
