@@ -15,23 +15,28 @@ xrfeed vdd vdrv sky130_fd_pr__res_generic_po w=6 l=1
 xcdrv vdrv dmp sky130_fd_pr__cap_mim_m3_1 w=140 l=140
 * 1 ohm damps the decap against the supply lead
 xrdmp dmp vss sky130_fd_pr__res_generic_po w=48 l=1
-* Wn 150u: 40 ps fall into the 1.5 pF gate of the 800u switch
-xmdn gate in vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
-* Wp 380u: 2.5 times Wn, for a duty near 50%
-xmdp gate in vdrv vdd sky130_fd_pr__pfet_01v8 w=380 l=0.15 nf=76 ad=55.1 as=56.55 pd=402 ps=412.6
+* Wn 200u into the 1.9 pF gate of the 1000u switch. A wider final stage
+* loads the taper and shortens the on-time at ss_hot, which costs more
+* than its faster edges gain.
+xmdn gate in vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+* Wp 540u: 2.7 times Wn, so the on-time stays near 50% at tt and 48% at ss_hot
+xmdp gate in vdrv vdd sky130_fd_pr__pfet_01v8 w=540 l=0.15 nf=108 ad=78.3 as=79.75 pd=571.3 ps=581.9
 
 * SWITCH
-* W 800u in 10u fingers: 1.0 ohm at tt, 1.4 ohm at ss_hot
-xmsw mid gate vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+* W 1000u in 10u fingers: 0.8 ohm at tt, 1.1 ohm at ss_hot, so the
+* cascode's source stays low and its gate drive high
+xmsw mid gate vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=100 ad=145 as=147.9 pd=1029 ps=1049.6
 
 * CASCODE
-* W 2520u, L 0.5u in three instances, because the kit's bins end at 1 mm
-xmcas1 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=840 l=0.5 nf=56 ad=268.8 as=278.4 pd=875.8 ps=907.1
-xmcas2 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=840 l=0.5 nf=56 ad=268.8 as=278.4 pd=875.8 ps=907.1
-xmcas3 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=840 l=0.5 nf=56 ad=268.8 as=278.4 pd=875.8 ps=907.1
+* W 2970u, L 0.5u in 15u fingers, in three instances because the kit's
+* bins end at 1 mm. Wider gains 0.4 dB at ss_hot for 5 mW more at tt and
+* more drain capacitance (Design failures).
+xmcas1 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=990 l=0.5 nf=66 ad=316.8 as=326.4 pd=1032.2 ps=1063.5
+xmcas2 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=990 l=0.5 nf=66 ad=316.8 as=326.4 pd=1032.2 ps=1063.5
+xmcas3 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=990 l=0.5 nf=66 ad=316.8 as=326.4 pd=1032.2 ps=1063.5
 
 * CASCODE GATE
-* 60 pF beside the cascode, about 40 times the 1.6 pF that couples the
+* 60 pF beside the cascode, about 35 times the 1.7 pF that couples the
 * drain swing into cg
 xrcg vdd cg sky130_fd_pr__res_generic_po w=2.5 l=1
 xccg1 cg vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
@@ -39,24 +44,26 @@ xccg2 cg vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * BANK
 * Identical 5.6u MIM units, 1, 2, 4 and 8 to a bit, each bit switched to
-* ground by an nfet_g5v0d10v5. Each switched node is biased from the drain
+* ground by an nfet_g5v0d10v5 of 20u a unit: 200 ohm against the unit's
+* 990 ohm when on, 8.5 fF in series with the unit when off, so code 0
+* carries about 7.5 fF a unit. Each switched node is biased from the drain
 * through high_po, so its mean sits at vpa and its troughs stay above
 * ground while the switch is off. R times the node capacitance is about
 * 5 ns at every bit.
 xc0_0 drain n0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xms0 n0 g0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=12.8 as=19.2 pd=42.56 ps=63.84
+xms0 n0 g0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=6.4 as=12.8 pd=21.28 ps=42.56
 xrb0 drain n0 vss sky130_fd_pr__res_high_po w=0.35 l=70
 
 xc1_0 drain n1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc1_1 drain n1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xms1 n1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=25.6 as=32 pd=85.12 ps=106.4
+xms1 n1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=12.8 as=19.2 pd=42.56 ps=63.84
 xrb1 drain n1 vss sky130_fd_pr__res_high_po w=0.35 l=35
 
 xc2_0 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc2_1 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc2_2 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc2_3 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xms2 n2 g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=51.2 as=57.6 pd=170.2 ps=191.5
+xms2 n2 g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=25.6 as=32 pd=85.12 ps=106.4
 xrb2 drain n2 vss sky130_fd_pr__res_high_po w=0.35 l=17.5
 
 xc3_0 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
@@ -67,11 +74,11 @@ xc3_4 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc3_5 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc3_6 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc3_7 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xms3 n3 g3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=102.4 as=108.8 pd=340.5 ps=361.8
+xms3 n3 g3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=51.2 as=57.6 pd=170.24 ps=191.52
 xrb3 drain n3 vss sky130_fd_pr__res_high_po w=0.35 l=9
 
 * BANK GATE BUFFERS
-* The gate of bit 3 is 0.5 pF, switched in about 1 ns.
+* The gate of bit 3 is 0.25 pF, switched in well under 1 ns.
 xmn0a nb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp0a nb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmn0b g0 nb0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
