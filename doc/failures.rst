@@ -40,44 +40,154 @@ Fix: wide devices are split into identical instances of at most 840 um.
 Load power has no interior maximum in shunt capacitance
 -------------------------------------------------------
 
-The plan chooses C2, and with it the excess reactance, so that the
-load-power maximum in shunt capacitance lies inside the bank. On the
-transistors, load power falls monotonically as shunt capacitance rises, for
+The plan first chose C2, and with it the excess reactance, so that the
+load-power maximum in shunt capacitance would lie inside the bank. On the
+transistors load power falls monotonically as shunt capacitance rises, for
 every excess reactance tried from -1.0 R to 1.2 R and for a switch duty of
-54% to 65%.
+54% to 65%, at every corner.
 
-Cause: the stack's own drain capacitance, which is large at low drain
-voltage, already exceeds the shunt capacitance at which load power peaks.
-The search therefore always keeps code 0, the smallest capacitance, which is
-harmless for stress here: the drain peaks at 2.7 V at most over every code
-and C2 value of the sweep, 2.2 times vpa.
+Cause: the stack's own drain capacitance already exceeds the shunt
+capacitance at which load power peaks. Both the cascode's width and C1
+scale as 1/R, so this holds at any R. Code 0's drain capacitance by part,
+small-signal at 2.44 GHz with the switch off (tt):
 
-Status: open. cal_error still measures the search end to end: it is the
-load power of the best slot, code 0 in every run so far, less the
-calibrated load power. It no longer shows that the search can find an
-interior optimum. The sweep that shows the curve is ``make sweep``.
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - at 0.3 V
+     - at 1.2 V (vpa)
+     - at 2.4 V
+   * - cascode and switch (2970/1000 um)
+     - 7.72 pF
+     - 2.54 pF
+     - 1.44 pF
+   * - bank off-state (15 units with their bias resistors)
+     - 0.15 pF
+     - 0.14 pF
+     - 0.13 pF
+   * - drain strap (estimate until extracted)
+     - 0.12 pF
+     - 0.12 pF
+     - 0.12 pF
+   * - drain pad
+     - 0.15 pF
+     - 0.15 pF
+     - 0.15 pF
+   * - L2's drain end (oxide into substrate)
+     - 0.03 pF
+     - 0.03 pF
+     - 0.03 pF
+
+Against these the finite-Q C1 at 16 ohm is 0.92 pF. At low drain voltage
+the cascode conducts and shows the thin switch's drain at the drain, which
+is why the total is several times larger there. The charge over the
+off-interval, which weighs each voltage by the time spent there, is
+measured by ``make sweep``.
+
+A drain tuning coil that cancels part of this capacitance was tried on the
+first cut's stack. With 1.5 nH the maximum at tt lay inside the bank but
+was flat to 0.03 dB (12.80 to 12.82 dBm), below the detector's 0.1 dB
+resolution, and the same netlist peaked at code 15 at ss_hot and at code 0
+at ff_cold. It reached zero-voltage switching (the drain at 22 to 26% of
+its peak at turn-on against 74%), but its 36 to 38 mA rms ran through a
+stack of 7.3 ohm at the current peak at ss_hot, so drain efficiency fell
+from 36.8% to 28.5% at tt and from 24.1% to 14.4% at ss_hot, and load
+power at ss_hot from 8.7 to 7.0 dBm. There is therefore no tuning coil.
+
+Fix: none that keeps the specification's topology. The bank is sized to
+cost as little as possible at code 0 (switches of 20 um a unit and no
+fixed shunt MIM, since the stack's capacitance already stands in its
+place; 9 fF a unit at code 0), the search keeps code 0 at every corner, and the calibration gain
+is reported as measured. That the loop finds an interior peak when one
+exists is shown by the pick bench on a known power table. The drain peaks
+at 2.4 V at tt and 2.7 V at ff_cold over every code, far below the 5.5 V
+limit.
 
 Load power and drain efficiency miss at ss_hot
 ----------------------------------------------
 
-The search bench gives 8.39 dBm and 20.7% at ss_hot against the
-specification's 10 dBm and 25%, and the spread of calibrated power over the
-corners is 7.69 dB against 4 dB (signoff run, schematic).
+The first cut gave 8.39 dBm and 20.7% at ss_hot against the
+specification's 10 dBm and 25%, and a spread of calibrated power of
+7.69 dB against 4 dB (signoff run, schematic).
 
 Cause, term by term: the drain rail (1.1 V against 1.2 V) costs 0.75 dB;
 the coil's met5 resistance rises by about half at ss_hot, which takes the
-load's share of the drain resistance from 70% to about 62%; and the stack
-leaves triode near 100 mA at ss_hot (DC sweep of pa_switch, ss models,
-125 C, gate at 1.56 V), about where the switch current peaks, so the
-cascode limits the current for part of each on-interval.
+network's efficiency from 71% at tt to 58%; and the stack converts only
+42% of the RFC power into power at the drain at ss_hot against 51% at tt,
+because the drain is still at 1.5 to 1.7 V when the switch turns on and
+the cascode leaves triode on its current peak. The cascode gate sagged by
+0.17 V, the core rail rippled by 0.22 V and the bank's off nodes dipped
+below ground, which cost a further 0.3 to 0.4 dB at ss_hot.
 
-Attempt 1, on a scratch copy with the ss transistor models at 125 C and the
-nominal resistor corner: a 1200 um switch under a 3400 um cascode raised
-load power at ss by 1.0 dB (9.3 to 10.4 dBm) at R of 16 ohm, and lowering R
-to 13 ohm added nothing more at ss. At tt the same stack at 13 ohm draws
-about 105 mW from both rails, over the 100 mW limit, and it widens the
-spread because ff_cold gains more than ss_hot. It was not taken. The two
-further attempts belong to the closing of the corners.
+Fix, in every attempt below: a 60 pF cascode gate bypass, 200 pF of
+core-rail decoupling in classe_pa (half damped by 1 ohm), bank nodes
+biased from the drain, and the drain and output pads with their 1 nH bond
+wires in every bench. Figures of the attempts come from a single-code run
+of the power chain at code 0 with pads and bond wires (schematic, 24 RF
+periods from 40 ns).
+
+Attempt 1, the first cut's own (recorded before this revision): a
+1200 um switch under a 3400 um cascode at R of 13 ohm gained 1.0 dB at the
+ss models, but drew about 105 mW at tt from both rails. Not taken.
+
+Attempt 2, driver and duty. On the first cut's 800/2520 um stack the
+switch gate was on for only 44% of the period at ss_hot, against 48% at
+tt, because the input stage's swing is smallest there and its trip offset
+against the taper skews the duty most. A final driver of 180/560 um, bank
+switches of half width and the input stage's pfet cut from 16 to 12 um
+(trip offset 19 to 27 mV instead of 34 to 44 mV) gave 9.52 dBm and 24.4%
+at ss_hot, 13.66 dBm and 87.3 mW at tt. A wider final stage alone
+(300/760 um) loaded the taper and shortened the on-time at ss_hot to 37%,
+which lost 0.7 dB.
+
+Attempt 3, stack. A 1000 um switch under a 2970 um cascode with a
+200/540 um final driver and the same input stage gave 9.77 dBm and 24.2%
+at ss_hot, 13.91 dBm, 35.4% and 94.0 mW at tt, and 16.77 dBm at ff_cold.
+This is the design now in cells/pa_core.sp. The whole-circuit search
+without pads gave 9.63 dBm and 24.5% at ss_hot, 13.81 dBm, 36.6% and
+90.8 mW at tt, and 16.85 dBm at ff_cold (``signoff sim ... search``).
+
+Bounds. An ideal gate drive (40 ps edges, 50% on-time, vdd less 50 mV)
+on the stack of attempt 3 gives 10.35 dBm but only 24.1% at ss_hot. On the
+first cut's stack it gave 9.75 dBm and 24.05%, 9.95 dBm and 22.5% at 55%
+on-time, 9.40 dBm and 24.8% at 45%. A 1200/3360 um stack under an ideal
+drive gave 10.70 dBm and 23.2%. No variant reached 25% at ss_hot. With the
+L-match retuned for 17.7 ohm at the drain (a loaded Q of 2.7 instead of
+3) drain efficiency reached 24.9% and load power 10.03 dBm at ss_hot, at
+98.5 mW at tt; the loaded Q is the specification's, so it was not taken.
+
+Analysis. Drain efficiency is the product of the stage's efficiency (power
+into the output network over RFC power) and the network's. The network's
+is fixed near 70% at tt by the loaded Q of 3 and the coil's Q of 10, and
+falls to 58% at ss_hot with the coil's met5. The stage's efficiency at
+ss_hot is 41 to 43% in every variant and under the ideal drive, because
+the drain carries 1.4 to 2.5 pF of stack capacitance (code 0's budget in
+the README) against a finite-Q C1 of 0.92 pF and turns on from 1.5 to
+1.8 V. 25% needs 43% from the stage. pout and drain_efficiency at ss_hot
+stay in signoff/pending with the best figures above.
+
+Spread of calibrated power over the corners
+-------------------------------------------
+
+The spread was 7.69 dB in the first cut and is 7.22 dB now (search bench,
+9.63 dBm at ss_hot to 16.85 dBm at ff_cold, schematic, no pads).
+
+Terms from the single-code runs of attempt 3, ff_cold against ss_hot: the
+drain rail gives 1.45 dB (1.3 V against 1.1 V); the network's efficiency,
+81% against 58%, gives 1.46 dB, almost all of it the coil's met5 through
+the kit's resistor corner and temperature; the stack gives the remaining
+4.1 dB, 1.1 dB of it as the stage's efficiency (53% against 42%) and
+3.0 dB as the current it draws (an RFC load of 15.5 ohm against 30.9 ohm).
+
+Attempt 1 is the first cut (7.69 dB). Attempt 2, the driver and duty of
+the attempt above, gave 7.07 dB (9.52 to 16.59 dBm). Attempt 3, the wider
+stack, gave 7.0 dB in the single-code runs and 7.22 dB in the search.
+Under an ideal gate drive the same stack still spreads by 6.4 dB (10.35 to
+16.73 dBm), so the driver is not the cause. The rail and the coil alone
+take 2.9 dB of the 4 dB, which leaves 1.1 dB for a stack whose Ron and
+capacitance move with the process, supply and temperature corners
+together. The goal stays in signoff/pending with its best figure.
 
 Comparator kickback swamped the hold
 ------------------------------------
