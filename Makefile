@@ -20,6 +20,7 @@ build/cal_fsm/cal_fsm_wrap.so: rtl/cal_fsm.sv rtl/cal_fsm_wrap.sv
 
 # RUNS
 sim: all
+	@echo "make sim: the whole-circuit search at tt (supply ramp, reset, 15 codes, final window), about 2.5 CPU-minutes"
 	signoff sim $(CONFIG) search --corner tt
 
 sweep: all
