@@ -5,7 +5,10 @@ The plan was reviewed before design work began. The table keeps each
 finding with its failing case, its severity, the fix taken in the design or
 the reason for none, the test or run that covers it, and its status. Cases
 C1 and C2 came from a second reading of the plan and the specification.
-Figures are from schematic runs unless a row says otherwise.
+DR11 to DR22 came from a reading of the first cut's netlists, waveforms and
+measurement code, DR23 to DR27 from a reading of the revised plan, and
+DR28 to DR30 from a transistor-level trial of its fixes. Figures are from
+schematic runs unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -117,10 +120,11 @@ Figures are from schematic runs unless a row says otherwise.
        drawn, checked or extracted, and its estimated loads vanish once the
        blocks are drawn.
      - major
-     - A pa_core cell that places and wires the three blocks, with its own
-       analog configuration, is part of the layout work.
-     - not built yet
-     - listed in signoff/pending
+     - pa_core holds the final driver, the cascoded switch and the bank as
+       one drawn leaf, with the gate wire and the drain strap, and its own
+       analog configuration.
+     - signoff/pa_core.toml; every whole-circuit run uses the extracted core
+     - see the README
    * - DR11
      - Load power falls with every code at every corner, so the search always
        keeps code 0; the cascode's off-state capacitance is about 1.2
