@@ -7,11 +7,13 @@
 * L2 3.13 nH: 3 times R at 2.44 GHz
 xl2 drain n1 vss coil
 
-* C2 3.7 pF: leaves 20.9 ohm of match reactance and 9.6 ohm (0.6 R) of
-* excess reactance
-xc2 n1 out sky130_fd_pr__cap_mim_m3_1 w=42.5 l=42.5
+* C2 4.3 pF: leaves the match's reactance and 11.5 ohm (0.7 R) of excess
+* reactance with the output pad and bond wire. Against 0.6 R it gains 0.5
+* points of drain efficiency at ss_hot for 0.08 dB of load power.
+xc2 n1 out sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 
-* CM 2.43 pF: the L-match's shunt arm, Q 1.86 from 50 ohm down to 11.2 ohm
+* CM 2.43 pF: the L-match's shunt arm, Q 1.86 from 50 ohm down to 11.2 ohm.
+* With the 150 fF pad and the 1 nH bond wire the drain sees 16.2 ohm at tt.
 xcm out vss sky130_fd_pr__cap_mim_m3_1 w=34.3 l=34.3
 
 cw_n1 n1 vss 30f
