@@ -141,21 +141,24 @@ at ss_hot, 13.66 dBm and 87.3 mW at tt. A wider final stage alone
 (300/760 um) loaded the taper and shortened the on-time at ss_hot to 37%,
 which lost 0.7 dB.
 
-Attempt 3, stack. A 1000 um switch under a 2970 um cascode with a
-200/540 um final driver and the same input stage gave 9.77 dBm and 24.2%
-at ss_hot, 13.91 dBm, 35.4% and 94.0 mW at tt, and 16.77 dBm at ff_cold.
-This is the design now in cells/pa_core.sp. The whole-circuit search
-without pads gave 9.63 dBm and 24.5% at ss_hot, 13.81 dBm, 36.6% and
-90.8 mW at tt, and 16.85 dBm at ff_cold (``signoff sim ... search``).
+Attempt 3, stack and excess reactance. A 1000 um switch under a 2970 um
+cascode with a 200/540 um final driver and the same input stage gave
+9.77 dBm and 24.2% at ss_hot, 13.91 dBm, 35.4% and 94.0 mW at tt. Raising
+C2 from 3.7 to 4.3 pF (excess reactance 0.6 R to 0.7 R) then gave 9.69 dBm
+and 24.7% at ss_hot, 13.73 dBm, 36.2% and 89.7 mW at tt, and 16.59 dBm at
+ff_cold. This is the design now in the cells. A 3300 um cascode or a
+1200 um switch on top added at most 0.2 dB at ss_hot and cost 0.3 to 0.6
+points of efficiency and up to 9 mW at tt.
 
-Bounds. An ideal gate drive (40 ps edges, 50% on-time, vdd less 50 mV)
-on the stack of attempt 3 gives 10.35 dBm but only 24.1% at ss_hot. On the
-first cut's stack it gave 9.75 dBm and 24.05%, 9.95 dBm and 22.5% at 55%
-on-time, 9.40 dBm and 24.8% at 45%. A 1200/3360 um stack under an ideal
-drive gave 10.70 dBm and 23.2%. No variant reached 25% at ss_hot. With the
-L-match retuned for 17.7 ohm at the drain (a loaded Q of 2.7 instead of
-3) drain efficiency reached 24.9% and load power 10.03 dBm at ss_hot, at
-98.5 mW at tt; the loaded Q is the specification's, so it was not taken.
+Bounds. An ideal gate drive (40 ps edges, vdd less 50 mV) on the stack of
+attempt 3 was swept over on-time (38 to 50%) and C2 (3.2 to 6.4 pF) at
+ss_hot. The best efficiency was 25.6% at 9.17 dBm (38%, 4.7 pF), the best
+with 10 dBm was 24.8% at 10.08 dBm (46%, 3.7 pF), and no point gave both.
+On the first cut's stack an ideal drive gave 9.75 dBm and 24.05%. With
+the L-match retuned for 17.7 ohm at the drain (a loaded Q of 2.7 instead
+of 3) drain efficiency reached 24.9% and load power 10.03 dBm at ss_hot,
+at 98.5 mW at tt; the loaded Q is the specification's, so it was not
+taken.
 
 Analysis. Drain efficiency is the product of the stage's efficiency (power
 into the output network over RFC power) and the network's. The network's
@@ -179,10 +182,12 @@ drain rail gives 1.45 dB (1.3 V against 1.1 V); the network's efficiency,
 the kit's resistor corner and temperature; the stack gives the remaining
 4.1 dB, 1.1 dB of it as the stage's efficiency (53% against 42%) and
 3.0 dB as the current it draws (an RFC load of 15.5 ohm against 30.9 ohm).
+These terms were taken before C2 was raised; with it the single-code
+spread is 6.9 dB (9.69 to 16.59 dBm).
 
 Attempt 1 is the first cut (7.69 dB). Attempt 2, the driver and duty of
 the attempt above, gave 7.07 dB (9.52 to 16.59 dBm). Attempt 3, the wider
-stack, gave 7.0 dB in the single-code runs and 7.22 dB in the search.
+stack and C2, gave 6.9 dB in the single-code runs.
 Under an ideal gate drive the same stack still spreads by 6.4 dB (10.35 to
 16.73 dBm), so the driver is not the cause. The rail and the coil alone
 take 2.9 dB of the 4 dB, which leaves 1.1 dB for a stack whose Ron and
