@@ -1,7 +1,10 @@
 CONFIG := signoff/classe_pa.toml
+CROSSINGS := benches/crossings.toml
+CROSSING_BENCHES := loop startup compare sample pick search
+CROSSING_CORNERS := ss_cold_low,ff_hot_low,ff_passives_high,ss_passives_low
 PYTHON ?= python3
 
-.PHONY: all logic sim sweep tables test clean
+.PHONY: all logic sim sweep tables test crossings clean
 
 all: logic
 
@@ -28,6 +31,12 @@ sweep: all
 
 tables:
 	$(PYTHON) sizing/tables.py
+
+crossings: all
+	@echo "make crossings: each block's shortest bench at four crossings of the ranges, about 25 CPU-minutes on 6 cores"
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 6 --out build/crossings
+	$(PYTHON) sizing/crossings.py build/crossings/spec $(CROSSING_CORNERS) "signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)" > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
 
 test: all
 	$(PYTHON) -m pytest -q tests
