@@ -4,7 +4,7 @@ CROSSING_BENCHES := loop startup compare sample pick search
 CROSSING_CORNERS := ss_cold_low,ff_hot_low,ff_passives_high,ss_passives_low
 PYTHON ?= python3
 
-.PHONY: all logic sim sweep tables test crossings clean
+.PHONY: all logic layout sim sweep tables test crossings clean
 
 all: logic
 
@@ -20,6 +20,13 @@ build/cal_fsm/cal_fsm_wrap.so: rtl/cal_fsm.sv rtl/cal_fsm_wrap.sv
 	cd build/cal_fsm && ngspice vlnggen -- --x-initial-edge cal_fsm_wrap.v ../../rtl/cal_fsm.sv
 # vlnggen exits with status 0 when Verilator or the link fails.
 	test -f $@
+
+# LAYOUT
+layout: build/layout/pa_core.gds
+
+build/layout/pa_core.gds: layout/pa_core.py
+	mkdir -p build/layout
+	$(PYTHON) layout/pa_core.py $@
 
 # RUNS
 sim: all
