@@ -167,8 +167,18 @@ falls to 58% at ss_hot with the coil's met5. The stage's efficiency at
 ss_hot is 41 to 43% in every variant and under the ideal drive, because
 the drain carries 1.4 to 2.5 pF of stack capacitance (code 0's budget in
 the README) against a finite-Q C1 of 0.92 pF and turns on from 1.5 to
-1.8 V. 25% needs 43% from the stage. pout and drain_efficiency at ss_hot
-stay in signoff/pending with the best figures above.
+1.8 V. 25% needs 43% from the stage. The devices' own dissipation, from
+0 V sources at the cascode's and the switch's drains in a scratch copy of
+pa_core, shows where the stage's loss goes at ss_hot: the cascode
+dissipates 12.3 mW, 7.2 mW of it while the switch is off, and the switch
+6.4 mW, 5.0 mW of it during its edges (tt: 17.0 and 9.6 mW). While the
+switch is off the drain charges the cascode's source node (about 4 pF, most
+of it the cascode's own gate-source capacitance) to vdd less a threshold
+through the cascode's channel, and the switch dumps that charge at every
+turn-on. A narrower cascode lowers this loss but leaves triode earlier on
+the current peak, and the attempts above sit at the balance. pout and
+drain_efficiency at ss_hot stay in signoff/pending with the best figures
+above.
 
 Spread of calibrated power over the corners
 -------------------------------------------
