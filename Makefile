@@ -33,7 +33,7 @@ sim: all
 	@echo "make sim: the whole-circuit search at tt (supply ramp, reset, 15 codes, final window), about 2.5 CPU-minutes"
 	signoff sim $(CONFIG) search --corner tt
 
-sweep: all
+sweep:
 	$(PYTHON) sizing/sweep.py
 
 tables:

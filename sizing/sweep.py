@@ -1,15 +1,19 @@
-"""Load power, drain efficiency, harmonics and peak drain voltage of the
-amplifier against every bank code and against C2, at tt, with the codes
-forced from sources and no calibration loop."""
+"""Load power, drain efficiency, harmonics and drain voltages of the whole
+amplifier against every bank code at tt, ss_hot and ff_cold, with the codes
+forced from sources through resistors and no calibration loop; and code 0's
+drain capacitance at tt, measured as charge over the off-interval."""
 
 import argparse
-import math
+import os
 import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -17,127 +21,264 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rawfile  # noqa: E402
 import search_post  # noqa: E402
 
-KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-CELLS = ["pa_input", "pa_taper", "pa_drv_final", "pa_switch", "pa_bank", "pa_outnet"]
-C2_LINE = re.compile(r"^(xc2 n1 out sky130_fd_pr__cap_mim_m3_1) w=(\S+) l=(\S+)$", re.M)
-# The RFC current settles in about 10 ns, so the window starts well after it.
-WINDOW_START = 45e-9
-C2_SCALES = (0.7, 0.85, 1.0, 1.2, 1.5)
+CONFIG = ROOT / "signoff" / "classe_pa.toml"
+LIMITS = ROOT / "signoff" / "classe_pa.limits.toml"
+CORNERS = ("tt", "ss_hot", "ff_cold")
+CODES = range(16)
+# The RFC current settles in about 10 ns and the input bias in well under 100 ns from a DC start.
+WINDOW_START = 60e-9
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+# The output network's instance in classe_pa, which gets a 0 V source in series at its drain
+OUTPUT_NETWORK = re.compile(r"^(xout) drain (.*pa_outnet)$", re.MULTILINE)
+TROUBLE = re.compile(r"^\s*error\b|singular matrix|timestep too small", re.MULTILINE | re.IGNORECASE)
 
-DECK = """sweep point
-.lib {lib} tt
-.include {root}/models/coil.sp
+DECK = """sweep point: {corner}, code {code}
+{models}
+.option seed=1
+.temp {temp}
+.param vdd={vdd} vpa={vpa}
 {cells}
-.param vdd=1.8 vpa=1.2
+
+* FORCED CODE
+* Stands in for the calibration machine: the code from sources through
+* about the output resistance of its kit buffers, load and done low.
+.subckt cal_logic clk rst_n better b0 b1 b2 b3 load done vdd vss
+{bits}
+vload load vss 0
+vdone done vss 0
+.ends cal_logic
+
+* SUPPLIES
 vdds vdd_src 0 {{vdd}}
 ldd vdd_src vdd_l 1n
-rdd vdd_l vdd 0.2
+rdd vdd_l vdd_pin 0.2
 vpas vpa_src 0 {{vpa}}
 lpa vpa_src vpa_l 1n
-rpa vpa_l vpa 0.2
-vrfc vpa rfc_top 0
+rpa vpa_l vpa_pin 0.2
+
+* RFC AND DRAIN PAD
+vrfc vpa_pin rfc_top 0
 lrfc rfc_top rfc_mid 100n
-rrfc rfc_mid drain 0.5
+rrfc rfc_mid drain_board 0.5
+lbond_drain drain_board drain_die 1n
+cpad_drain drain_die 0 150f
+
+* RF DRIVE
 vrf rf_src 0 sin(0 0.632 2.44g)
 rrf rf_src rf_in 50
-xin rf_in a vdd 0 pa_input
-xtaper a b vdd 0 pa_taper
-xdrv b gate vdd 0 pa_drv_final
-xsw gate drain vdd 0 pa_switch
-xbank drain b0 b1 b2 b3 vdd 0 pa_bank
-xout drain out 0 pa_outnet
-rload out 0 50
-{bits}
+
+* CLOCK AND RESET
+* The clock stays high, so the comparator stays in reset.
+vclk n_clk 0 {{vdd}}
+vrst n_rst 0 0
+
+* AMPLIFIER
+xdut rf_in rf_out drain_die vdd_pin 0 n_clk n_rst n_done n_b0 n_b1 n_b2 n_b3 classe_pa
+
+* OUTPUT PAD AND LOAD
+cpad_out rf_out 0 150f
+lbond_out rf_out rf_load 1n
+rload rf_load 0 50
+
 .tran 5p {stop} 0 10p
 .control
-set num_threads=1
-save v(out) v(vpa) i(vrfc) v(drain)
+save v(rf_load) v(vpa_pin) i(vrfc) i(v.xdut.vnet) v(drain_die) v(xdut.gate)
 run
-let vout = v(out)
-let prfc = v(vpa) * i(vrfc)
-let vdrain = v(drain)
-write point.raw vout prfc vdrain
+let vout = v(rf_load)
+let prfc = v(vpa_pin) * i(vrfc)
+let charging = i(vrfc) - i(v.xdut.vnet)
+let vdrain = v(drain_die)
+let vgate = v(xdut.gate)
+write point.raw vout prfc charging vdrain vgate
 .endc
 .end
 """
 
 
-def cell_text(name, c2_scale):
-    # The deck includes the coil model itself, by its whole path.
-    text = re.sub(r"(?m)^\.include .*$", "", (ROOT / "cells" / f"{name}.sp").read_text())
-    if name == "pa_outnet":
-        match = C2_LINE.search(text)
-        if not match:
-            raise SystemExit("pa_outnet has no C2 line of the expected form")
-        side = float(match[2]) * math.sqrt(c2_scale)
-        text = C2_LINE.sub(f"{match[1]} w={side:.4g} l={side:.4g}", text)
+class SweepError(Exception):
+    pass
+
+
+# DECK
+
+def kit_models(process, res, cap):
+    """The kit's section for the process, with the resistor and MIM corner swapped in."""
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    text = (folder / "sky130.lib.spice").read_text()
+    section = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
+    if not section:
+        raise SweepError(f"the kit's library has no section {process}")
+    lines = []
+    for line in section[1].splitlines():
+        if line.startswith(".include "):
+            lines.append(f".include {folder / line.split()[1]}")
+        elif line.startswith(".param "):
+            lines.append(line)
+    text = "\n".join(lines)
+    # The kit pairs its passive corners with typical transistors only, so the corner's files are named here.
+    passive = {"typ": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+    for old, new in (("res_nom", f"res_{passive[res][0]}"), ("cap_nom", f"cap_{passive[cap][0]}"),
+                     ("res_typical__cap_typical", f"res_{passive[res][1]}__cap_{passive[cap][1]}")):
+        if old not in text:
+            raise SweepError(f"section {process} of the kit's library names no {old}")
+        text = text.replace(old, new)
     return text
 
 
-def run_point(code, c2_scale, folder):
-    folder.mkdir(parents=True)
-    bits = "\n".join(f"vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4))
-    cells = "\n".join(cell_text(name, c2_scale) for name in CELLS)
-    stop = WINDOW_START + search_post.WINDOW + 0.2e-9
-    (folder / "point.sp").write_text(DECK.format(lib=KIT_LIB, root=ROOT, cells=cells, bits=bits, stop=f"{stop:.4g}"))
-    done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True)
-    if done.returncode or "rror" in done.stdout + done.stderr:
-        raise SystemExit(f"ngspice failed at code {code}, C2 x{c2_scale}: see {folder}")
-    vectors = rawfile.read(folder / "point.raw")
-    power = search_post.load_power(vectors, WINDOW_START)
+def corner_table(name):
+    for corner in tomllib.loads(LIMITS.read_text())["corner"]:
+        if corner["name"] == name:
+            return corner
+    raise SweepError(f"{LIMITS.name} has no corner {name}")
+
+
+def kit_cell(name):
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    found = re.search(rf"^\.subckt {name} .*?^\.ends", library.read_text(), re.S | re.M | re.I)
+    if not found:
+        raise SweepError(f"the kit's cell library has no {name}")
+    return found[0]
+
+
+def cells_text():
+    """The amplifier's cells as the sign-off configuration lists them, the top level and the coil model."""
+    names = tomllib.loads(CONFIG.read_text())["library"]["cells"]
+    # the deck includes the coil model itself, once, by its whole path
+    texts = [re.sub(r"(?m)^\.include .*$", "", (ROOT / "cells" / f"{name}.sp").read_text())
+             for name in [*names, "classe_pa"]]
+    # vnet reads the current from the drain node into the output network
+    texts[-1], found = OUTPUT_NETWORK.subn(r"\1 network_in \2\nvnet drain network_in 0", texts[-1])
+    if found != 1:
+        raise SweepError("classe_pa has no single line 'xout drain ... pa_outnet'")
+    return "\n".join([f".include {ROOT / 'models' / 'coil.sp'}", kit_cell("sky130_fd_sc_hd__clkbuf_4"), *texts])
+
+
+def deck(corner, code, stop):
+    table = corner_table(corner)
+    bits = "\n".join(f"vcode{bit} code{bit} vss {{vdd*{(code >> bit) & 1}}}\nrcode{bit} code{bit} b{bit} 300"
+                     for bit in range(4))
+    models = kit_models(table["process"], table.get("res", "typ"), table.get("cap", "typ"))
+    return DECK.format(corner=corner, code=code, models=models, temp=table["temp"], vdd=table["vdd"],
+                       vpa=table["params"]["vpa"], cells=cells_text(), bits=bits, stop=f"{stop:.4g}")
+
+
+# MEASURES
+
+def drain_capacitance(vectors, start, stop):
+    """Mean over the off-intervals of the charge into the drain node from the switch's turn-off to
+    the drain's peak, over the drain's rise."""
+    time = vectors["time"]
+    turn_offs = search_post.upward_crossings(time, search_post.SWITCH_THRESHOLD - vectors["vgate"])
+    turn_ons = search_post.upward_crossings(time, vectors["vgate"] - search_post.SWITCH_THRESHOLD)
+    values = []
+    for turn_off in turn_offs[(turn_offs >= start) & (turn_offs <= stop)]:
+        following = turn_ons[turn_ons > turn_off]
+        if not following.size or following[0] > stop:
+            continue
+        off = (time > turn_off) & (time < following[0])
+        peak_time = time[off][np.argmax(vectors["vdrain"][off])]
+        moments, current = search_post.window(vectors, "charging", turn_off, peak_time)
+        charge = np.sum(np.diff(moments) * (current[1:] + current[:-1]) / 2)
+        rise = np.max(vectors["vdrain"][off]) - np.interp(turn_off, time, vectors["vdrain"])
+        if not rise > 0:
+            raise SweepError(f"the drain does not rise after the switch turns off at {search_post.ns(turn_off)}")
+        values.append(charge / rise)
+    if not values:
+        raise SweepError(f"no whole off-interval from {search_post.ns(start)} to {search_post.ns(stop)}")
+    return float(np.mean(values))
+
+
+def point_figures(vectors, start, code):
+    stop = start + search_post.WINDOW
+    power = search_post.settled_slot_power(vectors, start, code)
     return {
-        "c2_scale": c2_scale,
-        "code": code,
         "pout_dbm": search_post.dbm(power),
-        "drain_eff_pct": search_post.drain_efficiency_pct(vectors, power, WINDOW_START),
-        "h2_dbc": search_post.harmonic_dbc(vectors, WINDOW_START, 2),
-        "h3_dbc": search_post.harmonic_dbc(vectors, WINDOW_START, 3),
-        "vdrain_peak_v": search_post.peak(vectors, "vdrain", WINDOW_START, WINDOW_START + search_post.WINDOW),
+        "drain_eff_pct": search_post.drain_efficiency_pct(vectors, power, start),
+        "h2_dbc": search_post.harmonic_dbc(vectors, start, 2),
+        "h3_dbc": search_post.harmonic_dbc(vectors, start, 3),
+        "vdrain_peak_v": search_post.peak(vectors, "vdrain", start, stop),
+        "vdrain_turn_on_v": search_post.turn_on_drain(vectors, start, stop),
     }
 
 
-def plot(rows, path):
+# RUNS
+
+def run_point(corner, code, folder):
+    folder.mkdir(parents=True)
+    stop = WINDOW_START + search_post.WINDOW + 0.2e-9
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    (folder / "point.sp").write_text(deck(corner, code, stop))
+    done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    log = done.stdout + done.stderr
+    (folder / "point.log").write_text(log)
+    trouble = TROUBLE.search(log)
+    if done.returncode or trouble:
+        raise SweepError(f"ngspice failed at {corner}, code {code}: see {folder / 'point.log'}")
+    vectors = rawfile.read(folder / "point.raw")
+    row = {"code": code, **point_figures(vectors, WINDOW_START, code)}
+    if code == 0 and corner == "tt":
+        row["drain_capacitance_f"] = drain_capacitance(vectors, WINDOW_START, WINDOW_START + search_post.WINDOW)
+    return corner, row
+
+
+def plot(results, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2))
-    for scale in C2_SCALES:
-        points = [row for row in rows if row["c2_scale"] == scale]
-        label = f"C2 x{scale}"
-        axes[0].plot([row["code"] for row in points], [row["pout_dbm"] for row in points], marker=".", label=label)
-        axes[1].plot([row["code"] for row in points], [row["drain_eff_pct"] for row in points], marker=".", label=label)
+    figure, axes = plt.subplots(1, 2, figsize=(7, 2.8))
+    for corner in CORNERS:
+        rows = results[corner]
+        axes[0].plot([row["code"] for row in rows], [row["pout_dbm"] for row in rows], marker=".", label=corner)
+        axes[1].plot([row["code"] for row in rows], [row["drain_eff_pct"] for row in rows], marker=".", label=corner)
     axes[0].set(xlabel="bank code", ylabel="load power (dBm)")
     axes[1].set(xlabel="bank code", ylabel="drain efficiency (%)")
     axes[0].legend(fontsize=7)
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle("tt, schematic, codes forced (sizing/sweep.py)", fontsize=9)
+    figure.suptitle("schematic, codes forced, sizing/sweep.py", fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    figure.savefig(path, dpi=72)
+
+
+def write_csv(path, corner, rows, capacitance):
+    table = corner_table(corner)
+    columns = ["code", "pout_dbm", "drain_eff_pct", "h2_dbc", "h3_dbc", "vdrain_peak_v", "vdrain_turn_on_v"]
+    lines = [f"# generated by sizing/sweep.py: {corner} ({table['process']}, vdd {table['vdd']} V, "
+             f"vpa {table['params']['vpa']} V, {table['temp']} C), schematic, codes forced from sources, "
+             f"window of {search_post.PERIODS} RF periods from {WINDOW_START * 1e9:.0f} ns"]
+    if capacitance is not None:
+        lines.append(f"# code 0 drain capacitance, charge over the off-interval: {capacitance * 1e15:.0f} fF")
+    lines.append(",".join(columns))
+    lines += [",".join(f"{row[key]:.4g}" for key in columns) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--out", default=str(ROOT / "doc" / "sweep_tt"))
+    parser.add_argument("--out", default=str(ROOT / "doc"))
     options = parser.parse_args()
-    with tempfile.TemporaryDirectory() as scratch:
-        points = [(code, scale) for scale in C2_SCALES for code in range(16)]
-        with ThreadPoolExecutor(options.jobs) as pool:
-            rows = list(pool.map(lambda point: run_point(*point, Path(scratch) / f"c{point[0]}_x{point[1]}"), points))
-    columns = list(rows[0])
-    lines = ["# generated by sizing/sweep.py: tt, schematic, codes forced from sources, window of 24 RF periods from 45 ns",
-             ",".join(columns)]
-    lines += [",".join(f"{row[key]:.4g}" for key in columns) for row in rows]
-    Path(options.out + ".csv").write_text("\n".join(lines) + "\n")
-    plot(rows, options.out + ".png")
-    for scale in C2_SCALES:
-        points = [row for row in rows if row["c2_scale"] == scale]
-        best = max(points, key=lambda row: row["pout_dbm"])
-        print(f"C2 x{scale}: best code {best['code']} at {best['pout_dbm']:.2f} dBm, "
-              f"code 0 {points[0]['pout_dbm']:.2f} dBm, code 15 {points[-1]['pout_dbm']:.2f} dBm")
+    out = Path(options.out)
+    points = [(corner, code) for corner in CORNERS for code in CODES]
+    try:
+        with tempfile.TemporaryDirectory() as scratch, ThreadPoolExecutor(options.jobs) as pool:
+            done = list(pool.map(lambda point: run_point(*point, Path(scratch) / f"{point[0]}_{point[1]}"), points))
+    except (SweepError, search_post.MeasurementError, rawfile.RawFileError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    results = {corner: [row for name, row in done if name == corner] for corner in CORNERS}
+    capacitance = results["tt"][0]["drain_capacitance_f"]
+    for corner in CORNERS:
+        write_csv(out / f"sweep_{corner}.csv", corner, results[corner], capacitance if corner == "tt" else None)
+        best = max(results[corner], key=lambda row: row["pout_dbm"])
+        print(f"{corner}: best code {best['code']} at {best['pout_dbm']:.2f} dBm, "
+              f"code 0 {results[corner][0]['pout_dbm']:.2f} dBm, code 15 {results[corner][-1]['pout_dbm']:.2f} dBm")
+    print(f"code 0 drain capacitance at tt: {capacitance * 1e15:.0f} fF")
+    plot(results, out / "sweep.png")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -20,7 +20,7 @@ import rawfile  # noqa: E402
 FREQUENCY = 2.44e9
 PERIOD = 1 / FREQUENCY
 WINDOW = 24 * PERIOD
-SLOT_DELAY = 2.5e-9
+SLOT_DELAY = 5e-9
 FINAL_DELAY = 15e-9
 
 # Timing of the synthetic search: rising clk edges at 5 ns + k 25 ns, rst_n high at power-up, low
@@ -50,6 +50,23 @@ TOTAL_POWER = 0.085
 STRESS_PEAKS = {"vds_hv_cascode": 3.0, "vds_hv_bank": 4.0, "vdg_hv_cascode": 2.5, "vdg_hv_bank": -4.5,
                 "vds_sw_switch": 1.2, "vdg_sw_switch": -1.6}
 SEARCH_SPIKE = 7.0
+# Outside the search: before the edge that starts code 0's slot
+START_UP_SPIKE = 9.0
+
+# One RF period of the stack's nodes, in ps: the switch gate's 0.5 V crossings at 10 and 255.9 ps
+# (60% duty), v(mid) at its highest while the gate is high from 110 to 130 ps, where the drain is at
+# 0.45 V; v(mid) is higher still while the gate rises or falls.
+GATE = [(0, 0), (35, 1.75), (230.9, 1.75), (265.9, 0)]
+MID = [(0, 0.9), (10, 0.9), (30, 0.2), (100, 0.2), (110, 0.35), (130, 0.35), (140, 0.2), (160, 0.2), (170, 0.3),
+       (190, 0.3), (200, 0.2), (240, 0.2), (265.9, 0.9)]
+DRAIN = [(0, 1.6), (25, 1.6), (45, 0.2), (90, 0.2), (100, 0.45), (140, 0.45), (150, 0.2), (160, 0.2), (170, 0.6),
+         (190, 0.6), (200, 0.2), (235, 0.2), (300, 3.2), (330, 3.2), (380, 1.6)]
+# v(mid) higher at 170 to 190 ps, where the drain is at 0.6 V
+LATE_PEAK = [(0, 0.9), (10, 0.9), (30, 0.2), (100, 0.2), (110, 0.3), (130, 0.3), (140, 0.2), (160, 0.2), (170, 0.35),
+             (190, 0.35), (200, 0.2), (240, 0.2), (265.9, 0.9)]
+VDD_RIPPLE = 0.02
+# better is high across these rising clk edges (rising_edge numbering) and in one gap between edges
+BETTER_EDGES = (0, 1, 2, 7, 16, 17)
 
 
 def rising_edge(k):
@@ -76,9 +93,24 @@ def logic(time, supply, start_level, changes):
     return supply * np.interp(time, moments, levels)
 
 
+def periodic(time, template):
+    """The template of one RF period, in ps, repeated from t = 0."""
+    moments, levels = zip(*template, (PERIOD * 1e12, template[0][1]))
+    return np.interp(np.mod(time, PERIOD) * 1e12, moments, levels)
+
+
+def breakpoints(stop):
+    """Every corner of the periodic templates, so that the samples hold them exactly."""
+    corners = np.unique([moment for template in (GATE, MID, DRAIN, LATE_PEAK) for moment, _ in template])
+    starts = np.arange(0, stop, PERIOD)
+    return (starts[:, None] + corners[None, :] * 1e-12).ravel()
+
+
 def search_run(slot_dbm=SLOT_DBM, codes=range(1, 16), cal_code=6, final_amplitude=None, done_edge=16,
-               stop=STOP, harmonics=(0.0, 0.0), stress=STRESS_PEAKS, inverted_clock=False, swapped_reset=False):
-    """Vectors of a search whose code k holds load power slot_dbm[k] in its slot, and a filler elsewhere."""
+               stop=STOP, harmonics=(0.0, 0.0), stress=STRESS_PEAKS, inverted_clock=False, swapped_reset=False,
+               tail=None, mid=MID):
+    """Vectors of a search whose code k holds load power slot_dbm[k] in its slot, and a filler elsewhere.
+    tail is (k, fraction): the amplitude in slot k starts that fraction high and falls linearly to its value."""
     if final_amplitude is None:
         final_amplitude = amplitude(slot_dbm[cal_code])
     done = rising_edge(done_edge) + LOGIC_DELAY if done_edge else None
@@ -91,16 +123,23 @@ def search_run(slot_dbm=SLOT_DBM, codes=range(1, 16), cal_code=6, final_amplitud
     rng = np.random.default_rng(SEED)
     grid = np.arange(0, stop, STEP) + rng.uniform(-0.3, 0.3, int(np.ceil(stop / STEP))) * STEP
     bounds = [moment for start, _ in windows for moment in (start, start + WINDOW) if moment < stop]
-    time = np.union1d(np.clip(grid, 0, stop), [*bounds, stop])
+    moments = breakpoints(stop)
+    time = np.union1d(np.clip(grid, 0, stop), [*bounds, *moments[moments < stop], stop])
     omega_t = 2 * np.pi * FREQUENCY * time
 
     envelope = np.full_like(time, FILLER)
     for start, value in windows:
         envelope[(time >= start) & (time <= start + WINDOW)] = value
+    if tail:
+        start = rising_edge(tail[0]) + SLOT_DELAY
+        inside = (time >= start) & (time <= start + WINDOW)
+        envelope[inside] *= 1 + tail[1] * (1 - (time[inside] - start) / WINDOW)
     second, third = harmonics
     vout = envelope * (np.sin(omega_t) + second * np.sin(2 * omega_t + 0.7) + third * np.sin(3 * omega_t + 1.1))
 
-    supply = VDD * np.minimum(time / SUPPLY_RAMP, 1)
+    # Ripple in the final window only, where no logic edge is read
+    supply_ripple = np.where(time > final_start - 1e-9, VDD_RIPPLE / 2 * np.sin(2 * omega_t), 0)
+    supply = VDD * np.minimum(time / SUPPLY_RAMP, 1) + supply_ripple
     rises = np.arange(FIRST_EDGE, stop, CLOCK)
     clock_level = 1 if inverted_clock else 0
     clock_changes = [(rise, 1 - clock_level) for rise in rises] + [(rise + CLOCK / 2, clock_level) for rise in rises]
@@ -127,7 +166,31 @@ def search_run(slot_dbm=SLOT_DBM, codes=range(1, 16), cal_code=6, final_amplitud
     for name, peak in stress.items():
         vectors[name] = peak * shape
     vectors["vds_hv_cascode"] = np.where((time > 300e-9) & (time < 301e-9), SEARCH_SPIKE, vectors["vds_hv_cascode"])
+    vectors["vdg_hv_bank"] = np.where((time > 30e-9) & (time < 31e-9), START_UP_SPIKE, vectors["vdg_hv_bank"])
+
+    # Detection path
+    vectors["vdet"] = np.full_like(time, 0.62)
+    vectors["vhold"] = np.full_like(time, 0.6)
+    vectors["track"] = np.zeros_like(time)
+    vectors["load"] = logic(time, supply, 1, [(RELEASE, 0)])
+    high = [(rising_edge(k) - 5e-9, 1) for k in BETTER_EDGES] + [(rising_edge(k) + 5e-9, 0) for k in BETTER_EDGES]
+    between = rising_edge(10) + 8e-9
+    vectors["better"] = logic(time, supply, 0, high + [(between, 1), (between + 5e-9, 0)])
+
+    # Stack
+    vectors["vgate"] = periodic(time, GATE)
+    vectors["vmid"] = periodic(time, mid)
+    vectors["vdrain"] = periodic(time, DRAIN)
+    vectors["vcg"] = 1.8 - 0.1 * vectors["vgate"] / 1.75
     return vectors
+
+
+def threshold_table(sources=np.arange(0, 1.51, 0.01), steps=np.arange(0, 2.01, 0.1)):
+    """The replica's vth in a sweep of its source voltage at each drain-source voltage: 0.8 V, 0.3 V a volt
+    of source and 10 mV a volt of drain-source."""
+    vsource = np.tile(sources, steps.size)
+    vds = np.repeat(steps, sources.size)
+    return {"v-sweep": vsource, "vsource": vsource, "vds": vds, "vth": 0.8 + 0.3 * vsource + 0.01 * vds}
 
 
 # RAW FILES
@@ -138,12 +201,15 @@ def written_name(name):
         return "time", "time"
     if name in ("prfc", "ptotal"):
         return name, "power"
-    if name.endswith("_cascode"):
+    if name.endswith("_cascode") or name in ("better", "load"):
         return name, "notype"
     return f"v({name})", "voltage"
 
 
-def write_raw(path, vectors, form="binary"):
+def write_raw(path, vectors, form="binary", table=threshold_table()):
+    """The run's vectors, and beside them the threshold table unless it is None."""
+    if table is not None:
+        write_raw(path.with_name("search_vth.raw"), table, form, None)
     names = list(vectors)
     table = np.column_stack([vectors[name] for name in names])
     lines = ["Title: search_post test", "Plotname: Transient Analysis", "Flags: real",
@@ -234,8 +300,61 @@ def test_planned_output_order(tmp_path):
     result, _ = post_file(path)
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == (["cycles"] + [f"pout_code{code}_dbm" for code in range(16)]
-                     + ["best_code", "best_slot_dbm", "cal_code", "pout_dbm", "h2_dbc", "h3_dbc", "drain_eff_pct",
-                        "total_power_mw", "vds_hv_v", "vdg_hv_v", "vds_sw_v", "vdg_sw_v", "cal_error_db"])
+                     + ["best_code", "best_slot_dbm", "codes_won", "vds_hv_search_v", "vdg_hv_search_v",
+                        "cal_code", "pout_dbm", "h2_dbc", "h3_dbc", "drain_eff_pct",
+                        "total_power_mw", "vds_hv_v", "vdg_hv_v", "vds_sw_v", "vdg_sw_v", "cal_error_db",
+                        "cal_gain_db", "cg_ripple_v", "cg_mean_on_v", "cascode_vds_at_current_peak_v",
+                        "cascode_vth_at_current_peak_v", "cascode_overdrive_at_current_peak_v", "vdd_ripple_v",
+                        "vdrain_turn_on_v", "gate_duty_pct"])
+
+
+def test_planned_stack(planned):
+    # 195.9 ps at 1.70 V and 50 ps of gate ramps above 0.5 V at a mean of 1.7357 V, over 245.9 ps
+    assert planned["cg_ripple_v"] == pytest.approx(0.1, abs=1e-4)
+    assert planned["cg_mean_on_v"] == pytest.approx(1.70726, abs=1e-4)
+    assert planned["gate_duty_pct"] == pytest.approx(60.0, abs=0.01)
+    assert planned["vdrain_turn_on_v"] == pytest.approx(1.6, abs=1e-4)
+    assert planned["cascode_vds_at_current_peak_v"] == pytest.approx(0.1, abs=1e-4)
+    # source 0.35 V, drain-source 0.1 V
+    assert planned["cascode_vth_at_current_peak_v"] == pytest.approx(0.906, abs=1e-4)
+    assert planned["cascode_overdrive_at_current_peak_v"] == pytest.approx(0.444, abs=1e-4)
+    assert planned["vdd_ripple_v"] == pytest.approx(VDD_RIPPLE, rel=0.02)
+
+
+def test_current_peak_later_in_the_period(tmp_path):
+    figures = measured(tmp_path, search_run(mid=LATE_PEAK))
+    assert figures["cascode_vds_at_current_peak_v"] == pytest.approx(0.25, abs=1e-4)
+    assert figures["cascode_vth_at_current_peak_v"] == pytest.approx(0.9075, abs=1e-4)
+    assert figures["cascode_overdrive_at_current_peak_v"] == pytest.approx(0.4425, abs=1e-4)
+
+
+def test_planned_calibration_gain(planned):
+    # code 6 kept, code 0 six codes from the peak
+    assert planned["cal_gain_db"] == pytest.approx(1.8, abs=0.005)
+
+
+def test_planned_codes_won(planned):
+    # the edges after codes 1, 6 and 15; not the edge that applies code 1, nor those before or after the search
+    assert planned["codes_won"] == 3
+
+
+def test_planned_stress_over_the_whole_search(planned):
+    assert planned["vds_hv_search_v"] == pytest.approx(SEARCH_SPIKE, rel=1e-6)
+    assert planned["vdg_hv_search_v"] == pytest.approx(4.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("fraction", [1e-3, -1e-3])
+def test_slot_halves_within_the_limit(tmp_path, fraction):
+    figures = measured(tmp_path, search_run(tail=(6, fraction)))
+    assert figures["best_code"] == 6
+
+
+@pytest.mark.parametrize("fraction", [5e-3, -5e-3])
+def test_slot_still_settling(tmp_path, fraction):
+    stderr, figures = failed_on(tmp_path, search_run(tail=(6, fraction)))
+    assert "halves of code 6's slot" in stderr
+    assert "pout_code6_dbm" not in figures
+    assert "best_code" not in figures
 
 
 @pytest.mark.parametrize("value", [0.5, 1.5])
@@ -280,11 +399,11 @@ def test_done_one_cycle_late(tmp_path):
 
 
 def test_falling_clock_edge_changes_the_answer(tmp_path):
-    # The same as taking falling edges of the planned clock for rising ones
-    figures = measured(tmp_path, search_run(inverted_clock=True))
-    assert figures["cycles"] == 15
-    for code in range(16):
-        assert figures[f"pout_code{code}_dbm"] == pytest.approx(dbm_of_amplitude(FILLER), abs=0.01)
+    # The same as taking falling edges of the planned clock for rising ones: 5 ns after a falling edge,
+    # a slot runs into the next code
+    stderr, figures = failed_on(tmp_path, search_run(inverted_clock=True))
+    assert "code changes inside the slot" in stderr
+    assert not any(name.startswith("pout_code") for name in figures)
 
 
 def test_falling_reset_edge_changes_the_answer(tmp_path):
@@ -323,7 +442,7 @@ def test_signoff_dir_names_the_run_folder(tmp_path, planned):
 
 def test_done_never_rises(tmp_path):
     stderr, figures = failed_on(tmp_path, search_run(done_edge=None))
-    assert figures["cycles"] == 99
+    assert "cycles" not in figures
     assert figures["best_code"] == 6
     assert "done never rises" in stderr
     assert "pout_dbm" not in figures
@@ -389,7 +508,9 @@ def test_truncated_file(tmp_path):
 
 
 @pytest.mark.parametrize("missing, message", [("done", "no vector done"), ("vout", "no vector vout"),
-                                              ("vds_sw_switch", "no vector named vds_sw_*")])
+                                              ("vds_sw_switch", "no vector named vds_sw_*"),
+                                              ("better", "no vector better"), ("vgate", "no vector vgate"),
+                                              ("vhold", "no vector vhold")])
 def test_missing_vector(tmp_path, missing, message):
     vectors = search_run()
     del vectors[missing]
@@ -445,6 +566,40 @@ def test_vector_named_twice(tmp_path):
     path.write_bytes(content.replace(b"\tv(vout_twin)\t", b"\tvout\t", 1))
     stderr, _ = failed(path)
     assert "appears twice" in stderr
+
+
+def test_no_threshold_table(tmp_path):
+    path = tmp_path / "search.raw"
+    write_raw(path, search_run(), table=None)
+    stderr, figures = failed(path)
+    assert "search_vth.raw: cannot read" in stderr
+    assert not figures
+
+
+def test_threshold_table_without_vth(tmp_path):
+    table = threshold_table()
+    del table["vth"]
+    path = tmp_path / "search.raw"
+    write_raw(path, search_run(), table=table)
+    stderr, _ = failed(path)
+    assert "no vector vth in the threshold table" in stderr
+
+
+def test_threshold_table_short_of_a_point(tmp_path):
+    table = {name: values[:-1] for name, values in threshold_table().items()}
+    path = tmp_path / "search.raw"
+    write_raw(path, search_run(), table=table)
+    stderr, figures = failed(path)
+    assert "not a whole sweep" in stderr
+    assert "cascode_vth_at_current_peak_v" not in figures
+
+
+def test_current_peak_outside_the_threshold_table(tmp_path):
+    path = tmp_path / "search.raw"
+    write_raw(path, search_run(), table=threshold_table(sources=np.arange(0.4, 1.51, 0.01)))
+    stderr, figures = failed(path)
+    assert "outside the threshold table" in stderr
+    assert "cascode_vth_at_current_peak_v" not in figures
 
 
 def test_time_running_backwards(tmp_path):
