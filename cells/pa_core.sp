@@ -96,17 +96,4 @@ xmp3a nb3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5
 xmn3b g3 nb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp3b g3 nb3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* WIRE LOADS
-* Estimates until the layout is extracted: the gate wire from the driver
-* to the switch, and the drain strap from the cascode to the bank and the
-* L2 pad.
-cw_gate gate vss 100f
-cw_mid mid vss 40f
-cw_cg cg vss 20f
-cw_drain drain vss 120f
-cw_vdrv vdrv vss 40f
-cw_n0 n0 vss 2f
-cw_n1 n1 vss 4f
-cw_n2 n2 vss 8f
-cw_n3 n3 vss 16f
 .ends pa_core

@@ -102,7 +102,9 @@ RAIL_WIDTH = 0.5
 RING_WIDTH = 0.41
 RING_END_GAP = 1.0
 RING_SIDE_GAP = 1.2
-STRAP_SPACE = 0.3
+# Each strap covers a fifth of the finger: more met2 over the fingers only
+# couples drain to mid.
+STRAP_SHARE = 0.2
 TIED_STRAP_FROM = 0.4
 LI_STRIPE_END = 0.02
 RING_SPACE = 0.63
@@ -286,9 +288,8 @@ def transistor_row(lay, kind, x, y, finger, fingers, drain_up=True, tied=False):
         row.rails.append(rail)
 
     # source and drain stripes with their straps
-    half = finger / 2
-    low = (x - 0.02, y, x + length + 0.02, y + half - STRAP_SPACE / 2)
-    high = (x - 0.02, y + half + STRAP_SPACE / 2, x + length + 0.02, y + finger)
+    low = (x - 0.02, y, x + length + 0.02, y + finger * STRAP_SHARE)
+    high = (x - 0.02, y + finger * (1 - STRAP_SHARE), x + length + 0.02, y + finger)
     if tied:
         row.source_strap = None
         row.drain_strap = lay.rect(MET2, x - 0.02, y + finger * TIED_STRAP_FROM, x + length + 0.02, y + finger)
@@ -677,6 +678,10 @@ def build_bank_switches(lay, stack, bypass, bank):
         rail = row.rails[0]
         lay.label(MET2, "g%d" % bit, (rail[0] + rail[2]) / 2, (rail[1] + rail[3]) / 2)
         switches.append(row)
+
+    # rings joined in met1 across the gaps between the rows
+    for low, high in zip(switches, switches[1:]):
+        lay.rect(MET1, low.ring[0], low.ring[3] - RING_WIDTH, min(low.ring[2], high.ring[2]), high.ring[1] + RING_WIDTH)
 
     # one thick-oxide area over the rows of unequal length
     lay.rect(HVI, switches[0].ring[0] - HVI_ENC, switches[0].ring[1] - HVI_ENC,
