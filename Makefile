@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 .PHONY: all logic layout sim sweep tables test crossings clean
 
-all: logic
+all: logic layout
 
 # LOGIC
 logic: build/cal_fsm/cal_fsm_wrap.so
