@@ -263,3 +263,35 @@ only at the first clock edge.
 
 Fix: the Makefile links the wrapper as a .v file and checks that the
 library exists, and Verilator runs with --x-initial-edge.
+
+Layout of pa_core
+-----------------
+
+Each of these was met while drawing pa_core and is fixed in
+layout/pa_core.py.
+
+- The bank switches' rows shared tap-ring sides, but the rows differ in
+  length, so two contact arrays landed on one strip at different offsets
+  (licon.2, ct.1_b, ct.2, mcon.2). The rows now stand 0.63 um apart, the
+  psdm spacing, under one thick-oxide area.
+- After that split, three bank-switch rows reached vss only through the
+  substrate, which LVS reports. Their rings are now joined by met1 bridges.
+- The li stripes were exactly a contact wide and ended too close to the
+  last contact (li.5). They now run 0.02 um past the diffusion.
+- With a 0.9 um gap between bank unit plates each MIM sat 1.2 um from its
+  neighbour's plate, against Magic's 1.34 um (capm.11). The gap is 1.1 um.
+- Wide met2 straps 0.2 um apart broke the 0.28 um wide-metal rule. They now
+  have more space, and rows whose sources tie straight to the ring carry
+  only a drain strap.
+- After the re-size the wider driver pfet pushed the feed resistor's vdrv
+  bar into a bypass plate and shorted vdrv to vss. The bypass MIMs are now
+  placed clear of the wider of the cascode and the driver.
+- Bank bit 0's switch drain was open because the bit's met3 connector
+  started above the lowest switch row. It now reaches that row.
+- Straps over half of each finger gave 539 fF of drain-to-mid coupling.
+  Straps over a fifth of the finger (STRAP_SHARE) give 405 fF.
+
+The extracted drain carries 656 fF of wiring (405 fF of it to mid and
+149 fF to cg) against the schematic's 120 fF estimate, yet the extracted
+core gives more load power and efficiency than the schematic, because the
+shared drains cut the junction area that the schematic's ad and as assume.
