@@ -57,6 +57,11 @@ vreplica_ds replica_d replica_s 0
 vreplica_g replica_g 0 0
 xreplica replica_d replica_g replica_s 0 sky130_fd_pr__nfet_g5v0d10v5 w=840 l=0.5 nf=56 ad=268.8 as=278.4 pd=875.8 ps=907.1
 
+* At ngspice's default reltol of 1e-3 load power scatters by 0.09 dB from
+* one RF period to the next at ff_cold and a slot's halves by 0.02 dB, more
+* than the 0.01 dB that a settled slot is held to; at 3e-4, by 0.011 and
+* 0.002 dB, for about 1.6 times the time.
+.option reltol=3e-4
 .tran 5p 540n 0 10p
 
 .control

@@ -34,7 +34,10 @@ TROUBLE = re.compile(r"^\s*error\b|singular matrix|timestep too small", re.MULTI
 
 DECK = """sweep point: {corner}, code {code}
 {models}
-.option seed=1
+* At ngspice's default reltol of 1e-3 load power scatters by 0.09 dB from
+* one RF period to the next at ff_cold and a slot's halves by 0.02 dB; at
+* 3e-4, by 0.011 and 0.002 dB, as in the search bench.
+.option seed=1 reltol=3e-4
 .temp {temp}
 .param vdd={vdd} vpa={vpa}
 {cells}
@@ -216,7 +219,10 @@ def run_point(corner, code, folder):
     if done.returncode or trouble:
         raise SweepError(f"ngspice failed at {corner}, code {code}: see {folder / 'point.log'}")
     vectors = rawfile.read(folder / "point.raw")
-    row = {"code": code, **point_figures(vectors, WINDOW_START, code)}
+    try:
+        row = {"code": code, **point_figures(vectors, WINDOW_START, code)}
+    except search_post.MeasurementError as error:
+        raise SweepError(f"{corner}: {error}") from None
     if code == 0 and corner == "tt":
         row["drain_capacitance_f"] = drain_capacitance(vectors, WINDOW_START, WINDOW_START + search_post.WINDOW)
     return corner, row
@@ -265,7 +271,7 @@ def main():
     try:
         with tempfile.TemporaryDirectory() as scratch, ThreadPoolExecutor(options.jobs) as pool:
             done = list(pool.map(lambda point: run_point(*point, Path(scratch) / f"{point[0]}_{point[1]}"), points))
-    except (SweepError, search_post.MeasurementError, rawfile.RawFileError) as error:
+    except (SweepError, rawfile.RawFileError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
     results = {corner: [row for name, row in done if name == corner] for corner in CORNERS}
