@@ -44,26 +44,29 @@ xccg2 cg vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * BANK
 * Identical 5.6u MIM units, 1, 2, 4 and 8 to a bit, each bit switched to
-* ground by an nfet_g5v0d10v5 of 20u a unit: 200 ohm against the unit's
-* 990 ohm when on, 8.5 fF in series with the unit when off, so code 0
-* carries about 7.5 fF a unit. Each switched node is biased from the drain
-* through high_po, so its mean sits at vpa and its troughs stay above
-* ground while the switch is off. R times the node capacitance is about
-* 5 ns at every bit.
+* ground by an nfet_g5v0d10v5 of 80u a unit: 50 ohm against the unit's
+* 990 ohm when on, 34 fF in series with the unit when off, so code 0
+* carries about 22 fF a unit and the LSB is about 44 fF, C1/21. Narrower
+* switches save code 0's capacitance, but the drain's turn-on edge then
+* drives an on node to -0.75 V, the lossy bit draws more current when it
+* turns on, and the RFC takes longer than the slot delay to follow
+* (Design failures). Each switched node is biased from the drain through
+* high_po, so its mean sits at vpa and its troughs stay above ground while
+* the switch is off. R times the node capacitance is about 6.5 ns.
 xc0_0 drain n0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xms0 n0 g0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=6.4 as=12.8 pd=21.28 ps=42.56
+xms0 n0 g0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=25.6 as=32 pd=85.12 ps=106.4
 xrb0 drain n0 vss sky130_fd_pr__res_high_po w=0.35 l=70
 
 xc1_0 drain n1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc1_1 drain n1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xms1 n1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=12.8 as=19.2 pd=42.56 ps=63.84
+xms1 n1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=51.2 as=57.6 pd=170.24 ps=191.52
 xrb1 drain n1 vss sky130_fd_pr__res_high_po w=0.35 l=35
 
 xc2_0 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc2_1 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc2_2 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc2_3 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xms2 n2 g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=25.6 as=32 pd=85.12 ps=106.4
+xms2 n2 g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=102.4 as=108.8 pd=340.48 ps=361.76
 xrb2 drain n2 vss sky130_fd_pr__res_high_po w=0.35 l=17.5
 
 xc3_0 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
@@ -74,11 +77,11 @@ xc3_4 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc3_5 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc3_6 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc3_7 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xms3 n3 g3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=51.2 as=57.6 pd=170.24 ps=191.52
+xms3 n3 g3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=640 l=0.5 nf=64 ad=204.8 as=211.2 pd=680.96 ps=702.24
 xrb3 drain n3 vss sky130_fd_pr__res_high_po w=0.35 l=9
 
 * BANK GATE BUFFERS
-* The gate of bit 3 is 0.25 pF, switched in well under 1 ns.
+* The gate of bit 3 is about 1 pF, switched in about 0.5 ns.
 xmn0a nb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp0a nb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmn0b g0 nb0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
