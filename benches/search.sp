@@ -55,7 +55,7 @@ rload rf_load 0 50
 vreplica_s replica_s 0 0
 vreplica_ds replica_d replica_s 0
 vreplica_g replica_g 0 0
-xreplica replica_d replica_g replica_s 0 sky130_fd_pr__nfet_g5v0d10v5 w=840 l=0.5 nf=56 ad=268.8 as=278.4 pd=875.8 ps=907.1
+xreplica replica_d replica_g replica_s 0 sky130_fd_pr__nfet_g5v0d10v5 w=990 l=0.5 nf=66 ad=316.8 as=326.4 pd=1032.2 ps=1063.5
 
 * At ngspice's default reltol of 1e-3 load power scatters by 0.09 dB from
 * one RF period to the next at ff_cold and a slot's halves by 0.02 dB, more

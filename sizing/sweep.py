@@ -1,8 +1,3 @@
-"""Load power, drain efficiency, harmonics and drain voltages of the whole
-amplifier against every bank code at tt, ss_hot and ff_cold, with the codes
-forced from sources through resistors and no calibration loop; and code 0's
-drain capacitance at tt, measured as charge over the off-interval."""
-
 import argparse
 import os
 import re
@@ -262,7 +257,9 @@ def write_csv(path, corner, rows, capacitance):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Load power, drain efficiency, harmonics and drain voltages "
+                                     "against every bank code at tt, ss_hot and ff_cold, codes forced; code 0's "
+                                     "drain capacitance at tt")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default=str(ROOT / "doc"))
     options = parser.parse_args()
