@@ -36,11 +36,12 @@ xmcas2 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=990 l=0.5 nf=66 ad=316.8 
 xmcas3 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=990 l=0.5 nf=66 ad=316.8 as=326.4 pd=1032.2 ps=1063.5
 
 * CASCODE GATE
-* 60 pF beside the cascode, about 35 times the 1.7 pF that couples the
-* drain swing into cg
+* 90 pF beside the cascode, about 45 times the 1.9 pF that couples the
+* drain swing into cg on the extracted core (1.7 pF of the cascode's own
+* and 0.15 pF of strap). 60 pF left 89 mV of ripple at tt.
 xrcg vdd cg sky130_fd_pr__res_generic_po w=2.5 l=1
-xccg1 cg vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
-xccg2 cg vss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+xccg1 cg vss sky130_fd_pr__cap_mim_m3_1 w=150 l=150
+xccg2 cg vss sky130_fd_pr__cap_mim_m3_1 w=150 l=150
 
 * BANK
 * Identical 5.6u MIM units, 1, 2, 4 and 8 to a bit, each bit switched to
