@@ -22,11 +22,16 @@ build/cal_fsm/cal_fsm_wrap.so: rtl/cal_fsm.sv rtl/cal_fsm_wrap.sv
 	test -f $@
 
 # LAYOUT
-layout: build/layout/pa_core.gds
+layout: build/layout/pa_core.gds build/merged/pa_core.spice
 
 build/layout/pa_core.gds: layout/pa_core.py
 	mkdir -p build/layout
 	$(PYTHON) layout/pa_core.py $@
+
+# ngspice runs the extraction's single-finger instances about 15 times slower than one instance a device.
+build/merged/pa_core.spice: build/layout/pa_core.gds layout/merge_fingers.py
+	signoff extract signoff/pa_core.toml pa_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/pa_core.spice $@
 
 # RUNS
 sim: all
