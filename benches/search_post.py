@@ -112,6 +112,15 @@ def reset_release(vectors):
     return release
 
 
+def code_edge(vectors, edge):
+    """Time at which the code that the clk edge applies is on b3..b0: the last crossing of any bit
+    within the slot delay after the edge, or the edge itself where the code holds."""
+    crossings = [moment for bit in range(4) for moment in
+                 (*rising_edges(vectors, f"b{bit}"), *falling_edges(vectors, f"b{bit}"))
+                 if edge < moment <= edge + SLOT_DELAY]
+    return max(crossings, default=edge)
+
+
 def code_at(vectors, times):
     time = vectors["time"]
     threshold = np.interp(times, time, vectors["vddv"]) / 2
@@ -301,7 +310,7 @@ def figures(vectors, table):
                                f"the search needs {SEARCH_CODES + 1}")
     slot_powers = {}
     for edge in (before[-1], *after[:SEARCH_CODES]):
-        start = edge + SLOT_DELAY
+        start = code_edge(vectors, edge) + SLOT_DELAY
         what = f"the slot after the clk edge at {ns(edge)}"
         check_inside_run(vectors, start, start + WINDOW, what)
         code = applied_code(vectors, start, start + WINDOW, what)

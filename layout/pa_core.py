@@ -28,6 +28,8 @@ BANK_SWITCH_WIDTH = [80, 160, 320, 640]
 BANK_SWITCH_FINGERS = [8, 16, 32, 64]
 BIAS_RES_WIDTH = 0.35
 BIAS_RES_LENGTH = [70, 35, 17.5, 9]
+# equal to the bias resistors, so each switched node sits at half the drain's DC
+DIVIDER_RES_LENGTH = [70, 35, 17.5, 9]
 BUFFER_N1_WIDTH = 1
 BUFFER_P1_WIDTH = 2.5
 BUFFER_N2_WIDTH = 4
@@ -783,6 +785,32 @@ def build_bias(lay, bank, top):
     return lefts[-1][3]
 
 
+def build_divider(lay, bank, switches, bottom):
+    """Resistors from each switched node to vss, in rows above the bias resistors."""
+    y0 = bottom + BIAS_PITCH
+    lefts = []
+    for bit in range(4):
+        y = y0 + bit * BIAS_PITCH
+        left, right = high_resistor(lay, BIAS_DRAIN_X, y, DIVIDER_RES_LENGTH[bit])
+        lefts.append(left)
+        jx = bank["joiners"][bit]
+        line = lay.rect(MET2, min(right[0], jx[0]), right[1], max(right[2], jx[1]), right[3])
+        lay.cuts(VIA1, right, VIA1_END, VIA1_END)
+        lay.cuts(VIA2, (jx[0], line[1], jx[1], line[3]), VIA2_ENC, VIA2_ENC)
+        lay.rect(MET3, jx[0], bank["bus_floor"], jx[1], line[3])
+    # vss heads joined, then over the bias rows down to the top bank switch's ring
+    bar = lay.rect(MET1, lefts[0][0], lefts[0][1], lefts[0][0] + DRAIN_BAR_WIDTH, lefts[-1][3] + BIAS_STACK)
+    ring = switches[-1].ring
+    drop_x0 = ring[2] - RING_WIDTH - DROP_WIDTH
+    top = (bar[0], bar[3] - DROP_WIDTH, drop_x0 + DROP_WIDTH, bar[3])
+    lay.rect(MET2, *top)
+    lay.cuts(VIA1, (bar[0], top[1], bar[2], top[3]), VIA1_END, VIA1_END)
+    column = lay.rect(MET3, drop_x0, ring[3] - RING_WIDTH, drop_x0 + DROP_WIDTH, top[3])
+    lay.cuts(VIA2, (drop_x0, top[1], drop_x0 + DROP_WIDTH, top[3]), VIA2_ENC, VIA2_ENC)
+    lay.stack(MET1, MET3, (drop_x0, ring[3] - RING_WIDTH, drop_x0 + DROP_WIDTH, ring[3]))
+    return bar[3]
+
+
 # TOP
 def build():
     lay = Layout("pa_core")
@@ -792,7 +820,7 @@ def build():
     bank = build_bank(lay, stack, bypass)
     switches, drop = build_bank_switches(lay, stack, bypass, bank)
     vdd_line = build_buffers(lay, switches, drop)
-    bias_top = build_bias(lay, bank, max(bank["top"], vdd_line[3]))
+    bias_top = build_divider(lay, bank, switches, build_bias(lay, bank, max(bank["top"], vdd_line[3])))
 
     # cascode gate feed beside the right bypass capacitor
     plate = bypass["plates"][-1]

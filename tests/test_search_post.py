@@ -108,13 +108,14 @@ def breakpoints(stop):
 
 def search_run(slot_dbm=SLOT_DBM, codes=range(1, 16), cal_code=6, final_amplitude=None, done_edge=16,
                stop=STOP, harmonics=(0.0, 0.0), stress=STRESS_PEAKS, inverted_clock=False, swapped_reset=False,
-               tail=None, mid=MID):
+               tail=None, mid=MID, logic_delay=LOGIC_DELAY):
     """Vectors of a search whose code k holds load power slot_dbm[k] in its slot, and a filler elsewhere.
     tail is (k, fraction): the amplitude in slot k starts that fraction high and falls linearly to its value."""
     if final_amplitude is None:
         final_amplitude = amplitude(slot_dbm[cal_code])
-    done = rising_edge(done_edge) + LOGIC_DELAY if done_edge else None
-    windows = [(rising_edge(k) + SLOT_DELAY, amplitude(slot_dbm[code]))
+    done = rising_edge(done_edge) + logic_delay if done_edge else None
+    # each slot starts at its code edge, logic_delay after the clk edge; code 0 holds from reset
+    windows = [(rising_edge(k) + (logic_delay if k else 0) + SLOT_DELAY, amplitude(slot_dbm[code]))
                for k, code in enumerate((0, *codes))]
     if done:
         windows.append((done + FINAL_DELAY, final_amplitude))
@@ -131,7 +132,7 @@ def search_run(slot_dbm=SLOT_DBM, codes=range(1, 16), cal_code=6, final_amplitud
     for start, value in windows:
         envelope[(time >= start) & (time <= start + WINDOW)] = value
     if tail:
-        start = rising_edge(tail[0]) + SLOT_DELAY
+        start = rising_edge(tail[0]) + (logic_delay if tail[0] else 0) + SLOT_DELAY
         inside = (time >= start) & (time <= start + WINDOW)
         envelope[inside] *= 1 + tail[1] * (1 - (time[inside] - start) / WINDOW)
     second, third = harmonics
@@ -144,7 +145,7 @@ def search_run(slot_dbm=SLOT_DBM, codes=range(1, 16), cal_code=6, final_amplitud
     clock_level = 1 if inverted_clock else 0
     clock_changes = [(rise, 1 - clock_level) for rise in rises] + [(rise + CLOCK / 2, clock_level) for rise in rises]
     reset_changes = [(RESET_FALL, 1), (RELEASE, 0)] if swapped_reset else [(RESET_FALL, 0), (RELEASE, 1)]
-    schedule = [(rising_edge(k) + LOGIC_DELAY, code) for k, code in enumerate(codes, start=1)]
+    schedule = [(rising_edge(k) + logic_delay, code) for k, code in enumerate(codes, start=1)]
     if done:
         schedule.append((done, cal_code))
 
@@ -390,6 +391,13 @@ def test_stress_worst_in_the_other_order(tmp_path):
     figures = measured(tmp_path, search_run(stress=stress))
     assert figures["vds_hv_v"] == pytest.approx(4.0, rel=1e-6)
     assert figures["vdg_hv_v"] == pytest.approx(4.5, rel=1e-6)
+
+
+def test_slot_follows_the_code_edge(tmp_path):
+    # with 1.5 ns from the clk edge to the code, a slot timed from the clk edge would take in filler
+    figures = measured(tmp_path, search_run(logic_delay=1.5e-9))
+    for code in (0, 1, 6, 15):
+        assert figures[f"pout_code{code}_dbm"] == pytest.approx(SLOT_DBM[code], abs=0.01)
 
 
 def test_done_one_cycle_late(tmp_path):
