@@ -295,3 +295,49 @@ The extracted drain carries 656 fF of wiring (405 fF of it to mid and
 149 fF to cg) against the schematic's 120 fF estimate, yet the extracted
 core gives more load power and efficiency than the schematic, because the
 shared drains cut the junction area that the schematic's ad and as assume.
+
+Code changes settle through the RFC
+-----------------------------------
+
+With slots 5 ns after the code edge and the rule that a slot's two halves
+agree within 0.01 dB, the whole-circuit search stopped at ff_cold on code
+1 (+0.012 dB) with bank switches of 20 um a unit, and at ss_hot on code 8
+(-0.016 dB) with 80 um a unit.
+
+Cause: every code change moves the stage's DC current, and a bit that
+turns on also pulls its unit's DC charge (the unit's capacitance times the
+switched node's bias) out of the drain. Only the off-chip 100 nH RFC
+restores the drain's DC. At ff_cold the stage loads it with about 15 ohm,
+so the current follows with L/R near 6.5 ns; at ss_hot it rings with a
+period near 6 ns. Narrow bank switches also let the drain's turn-on edge
+drive an on node to -0.75 V, so a lossy bit draws more current when it
+turns on. Single-code-step runs on the extracted core showed the trade
+(ss_hot code 7 to 8 against ff_cold code 0 to 1, halves in dB): -0.009
+and +0.013 at 20 um a unit, -0.013 and +0.008 at 80 um a unit.
+
+Fix: 80 um a unit, and each switched node biased to half the drain's DC
+by a divider of two equal high_po resistors, which halves the kick (-0.008
+and +0.008). Slots are timed from the code edge on b3..b0, 0.55 ns after
+the clk edge, as the rule states. The off nodes' troughs stay within 0.06 V
+of ground at every corner.
+
+Search deck numerics and its replica
+------------------------------------
+
+- At ngspice's default reltol of 1e-3 the load power at ff_cold scattered
+  by 0.086 dB from one RF period to the next, and a slot's halves by up to
+  0.017 dB, which is numerical: at 1e-4 it falls to 0.005 and 0.002 dB. The
+  search deck and the sweep run at reltol 3e-4 (0.011 and 0.002 dB), for
+  about 1.6 times the time points.
+- A cascode replica driven in the transient by ideal followers from cg,
+  mid and the drain crawled at femtosecond steps, and with plain sources it
+  stopped with a time step too small. The replica's gate is now held at
+  0 V through the transient and swept in DC after it, and its threshold is
+  read from a table of source and drain-source voltage (at most 1.7 mV
+  from a replica with its gate at 1.8 V).
+- Magic's extraction holds every finger as its own instance (631 in all),
+  and the search at ff_cold ran past its 20-minute time-out. The netlist
+  that the whole-circuit runs take merges the parallel fingers of each
+  transistor into one instance (layout/merge_fingers.py). It runs about 15
+  times faster and gives 0.05 dB less load power and 1.1 points less drain
+  efficiency than the single fingers at tt (single-code run).
