@@ -12,9 +12,7 @@ rsource source rf_in 50
 * INPUT STAGE AND ITS LOADS
 xin rf_in in_out vdd 0 pa_input
 xtaper in_out taper_out vdd 0 pa_taper
-xdrv taper_out gate vdd 0 pa_drv_final
-xsw gate drain vdd 0 pa_switch
-cw_gate gate 0 40f
+xcore taper_out drain 0 0 0 0 vdd 0 gate mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
 
 * DRAIN RAIL
 vdrain rail 0 {vpa}
@@ -77,9 +75,11 @@ let first = vecmin(vector(points-1) + (crossing ne 1)*points)
 
 if (spread gt 1e-6) or (flat gt 1e-6)
   echo "loop: rb is not a plain node between two resistors; no loop gain"
+  quit 1
 else
   if (real(loop[0]) le 0) or (vecmax(abs(crossing)) eq 0)
     echo "loop: no negative feedback with gain above 0 dB at low frequency"
+    quit 1
   else
     let loop_gain_db = gain[0]
     let phase_margin_deg = vecmin(margins + (1 - mask)*1e6)

@@ -13,9 +13,7 @@ rsource source rf_in 50
 * INPUT STAGE AND ITS LOADS
 xin rf_in in_out vdd 0 pa_input
 xtaper in_out taper_out vdd 0 pa_taper
-xdrv taper_out gate vdd 0 pa_drv_final
-xsw gate drain vdd 0 pa_switch
-cw_gate gate 0 40f
+xcore taper_out drain 0 0 0 0 vdd 0 gate mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
 
 * DRAIN RAIL
 * 50 ohm from vpa stands in for the output network, which reaches the
@@ -35,6 +33,14 @@ let threshold = 0.9*vfinal
 meas tran t90 when v(vdd)=$&threshold rise=1
 set t90 = $&t90
 set vfinal = $&vfinal
+
+* A missing gate node only prints an error and leaves the sentinel, so it is checked here.
+let gate_points = 0
+let gate_points = length(v(xin.gate))
+if gate_points eq 0
+  echo "settle: no gate node v(xin.gate) in the input stage"
+  quit 1
+end
 
 * running mean of the gate over 8 whole RF periods
 linearize v(xin.gate)
@@ -57,8 +63,19 @@ if (vecmax(outside) eq 0) or (centred eq 0)
   echo "settle: gate mean $&level V is not a self-biased level"
   let settle_ns = (span - $t90)*1e9
 end
+
+* The band is drawn about the run's last mean, so a slow drift can end inside it while still far
+* from its own final level. A mean that moves by more than a tenth of the band over the last
+* 50 ns has not settled either.
+let earlier = mean[length(mean)-1-floor(50n/step)]
+let drift = abs(level - earlier)
+if drift gt 0.1*0.02*abs(level)
+  echo "settle: gate mean still drifts by $&drift V over the last 50 ns"
+  let settle_ns = (span - $t90)*1e9
+end
 let gate_mean_v = level
-print gate_mean_v
+let gate_drift_mv = drift*1e3
+print gate_mean_v gate_drift_mv
 print settle_ns
 .endc
 .end

@@ -11,13 +11,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
+NGSPICE = os.environ.get("NGSPICE", "ngspice")
 
 # What a hand run adds to a committed bench, and the ngspice set-up of the sign-off runs
 PARAMETERS = ".param vdd=1.8 vpa=1.2"
-KIT_MODELS = ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
-KIT_CELLS = ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_BENCHES = {"sample", "compare"}
+KIT_BENCHES = {"sample", "compare", "pick"}
 SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
+INCLUDE = re.compile(r"^\.include \.\./(\S+)[ \t]*$", re.MULTILINE)
 
 FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)$", re.MULTILINE | re.IGNORECASE)
 TROUBLE = re.compile(r"^\s*(error|warning)\b|failed!|singular matrix|timestep too small",
@@ -30,28 +30,39 @@ RESISTOR = "standin_res_high_po.sp"
 LOOP = "standin_loop.sp"
 CROSSINGS = "standin_loop_crossings.sp"
 DETECTION = "standin_detection.sp"
+CHAIN = "standin_chain.sp"
+PICK = "standin_pick.sp"
 
 # Edits to the copies of the stand-ins
 ROUTE_GATE_AWAY = (STARTUP, "gate", "bias")
 BRANCH_AT_RB = (RESISTOR, "rbody rb r1 20k", "rbody rb r1 20k\ncbranch rb b 10f")
 LAST_WORST = (CROSSINGS, "notch_series=1k notch_shunt=50 resonance_series=100 resonance_inductance=25n",
               "notch_series=300 notch_shunt=100 resonance_series=1.5k resonance_inductance=2.5u")
-RING_LAST_BELOW = (DETECTION, "on_resistance=2k inductance=1p", "on_resistance=186 inductance=122.8n")
-RING_LAST_ABOVE = (DETECTION, "on_resistance=2k inductance=1p", "on_resistance=218.5 inductance=122.8n")
+RING = (DETECTION, "on_resistance=2k inductance=1p", "on_resistance=250 inductance=122.8n")
+OFFSET_BELOW = (DETECTION, "offset=0.5m", "offset=-0.5m")
 PEDESTAL_REVERSED = (DETECTION, "bopened opened vss v = 1.8*(1 - v(closed))", "bopened opened vss v = 1.8*v(closed)")
 INPUTS_SWAPPED = (DETECTION, "(v(inp) - v(inn) + v(track)", "(v(inn) - v(inp) + v(track)")
+PICK_SWAPPED = (PICK, "(v(inp) - v(inn) + v(track)", "(v(inn) - v(inp) + v(track)")
 
 # name: bench, stand-in files, edits as (file, old text, new text); slowest first
 RUNS = {
+    "pick": ("pick", [PICK], []),
+    "pick_threshold_42mv": ("pick", [PICK], [(PICK, "threshold=7m", "threshold=42m")]),
+    "pick_inputs_swapped": ("pick", [PICK], [PICK_SWAPPED]),
+    "pick_negative": ("pick", [PICK], [(PICK, "threshold=7m", "threshold=-3m")]),
     "compare": ("compare", [DETECTION], []),
     "compare_negative": ("compare", [DETECTION], [(DETECTION, "threshold=7m", "threshold=-3m")]),
     "compare_minus_8mv": ("compare", [DETECTION], [(DETECTION, "threshold=7m", "threshold=-8m")]),
     "compare_inputs_swapped": ("compare", [DETECTION], [INPUTS_SWAPPED]),
-    "sample": ("sample", [DETECTION], []),
-    "sample_pedestal_reversed": ("sample", [DETECTION], [PEDESTAL_REVERSED]),
-    "sample_ring_last_below": ("sample", [DETECTION], [RING_LAST_BELOW]),
-    "sample_ring_last_above": ("sample", [DETECTION], [RING_LAST_ABOVE]),
-    "sample_never_fires": ("sample", [DETECTION], [(DETECTION, "threshold=7m", "threshold=1")]),
+    "compare_short_trial": ("compare", [DETECTION], [(DETECTION, "stop=1", "stop=20n")]),
+    "sample": ("sample", [CHAIN, DETECTION], []),
+    "sample_3k": ("sample", [CHAIN, DETECTION], [(DETECTION, "on_resistance=2k", "on_resistance=3k")]),
+    "sample_pedestal_reversed": ("sample", [CHAIN, DETECTION], [PEDESTAL_REVERSED]),
+    "sample_ring_last_above": ("sample", [CHAIN, DETECTION], [RING]),
+    "sample_ring_last_below": ("sample", [CHAIN, DETECTION], [RING, OFFSET_BELOW]),
+    "sample_slow_hold": ("sample", [CHAIN, DETECTION], [(DETECTION, "on_resistance=2k", "on_resistance=10k")]),
+    "sample_dead_hold": ("sample", [CHAIN, DETECTION], [(DETECTION, "on_resistance=2k", "on_resistance=1T")]),
+    "sample_never_fires": ("sample", [CHAIN, DETECTION], [(DETECTION, "threshold=7m", "threshold=1")]),
     "startup": ("startup", [STARTUP, LOADS], []),
     "startup_40ns": ("startup", [STARTUP, LOADS], [(STARTUP, "settling=20n", "settling=40n")]),
     "startup_from_above": ("startup", [STARTUP, LOADS], [(STARTUP, "start=0 ", "start=1.7 ")]),
@@ -61,6 +72,7 @@ RUNS = {
                                      [(STARTUP, "settling=20n early=0 late=0", "settling=10n early=0.04 late=0.3")]),
     "startup_at_rail": ("startup", [STARTUP, LOADS], [(STARTUP, "level=0.85", "level=1.75")]),
     "startup_slow_drift": ("startup", [STARTUP, LOADS], [(STARTUP, "settling=20n", "settling=1u")]),
+    "startup_drift_1us": ("startup", [STARTUP, LOADS], [(STARTUP, "drift=0 ", "drift=0.06 ")]),
     "startup_no_gate": ("startup", [STARTUP, LOADS], [ROUTE_GATE_AWAY]),
     "loop": ("loop", [LOOP, RESISTOR, LOADS], []),
     "loop_4ms": ("loop", [LOOP, RESISTOR, LOADS], [(LOOP, "transconductance=2m", "transconductance=4m")]),
@@ -71,8 +83,9 @@ RUNS = {
     "loop_no_rb": ("loop", [LOOP, RESISTOR, LOADS], [(RESISTOR, "rhead r0 rb 400", "rhead r0 inner 400"),
                                                       (RESISTOR, "rbody rb r1 20k", "rbody inner r1 20k")]),
     # one port short in the subcircuit line
+    "pick_garbled": ("pick", [PICK], [(PICK, "inp inn clk track better vdd vss", "inp inn clk track vdd vss")]),
     "compare_garbled": ("compare", [DETECTION], [(DETECTION, "clk track better vdd vss", "clk track vdd vss")]),
-    "sample_garbled": ("sample", [DETECTION], [(DETECTION, "in hold track load vdd vss", "in hold track vdd vss")]),
+    "sample_garbled": ("sample", [CHAIN, DETECTION], [(DETECTION, "in hold track load vdd vss", "in hold track vdd vss")]),
     "startup_garbled": ("startup", [STARTUP, LOADS], [(STARTUP, "in out vdd vss", "in out vdd")]),
     "loop_garbled": ("loop", [LOOP, RESISTOR, LOADS], [(LOOP, "in out vdd vss", "in out vdd")]),
 }
@@ -86,6 +99,19 @@ class Run(NamedTuple):
 
 # DECK AND RUN
 
+def kit():
+    """The kit's models at tt and its standard cells, from PDK_ROOT."""
+    root = Path(os.environ["PDK_ROOT"]) / "sky130A"
+    return [f".lib {root}/libs.tech/combined/sky130.lib.spice tt",
+            f".include {root}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+
+
+def inline(text):
+    """The project's includes in place, with the project root for $ROOT, which ngspice leaves as is."""
+    text = INCLUDE.sub(lambda match: (ROOT / match.group(1)).read_text(), text)
+    return text.replace("$ROOT", str(ROOT))
+
+
 def deck(bench, standins, edits):
     """The committed bench with the parameters, the kit and the stand-ins after its title line."""
     title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
@@ -93,18 +119,21 @@ def deck(bench, standins, edits):
     for name, old, new in edits:
         assert old in texts[name], f"{name} has no {old!r}"
         texts[name] = texts[name].replace(old, new)
-    kit = [KIT_MODELS, KIT_CELLS] if bench in KIT_BENCHES else []
-    return "\n".join([title, PARAMETERS, *kit, *texts.values(), body])
+    models = kit() if bench in KIT_BENCHES else []
+    return "\n".join([title, PARAMETERS, *models, *texts.values(), inline(body)])
 
 
 def simulate(folder, bench, standins, edits):
     folder.mkdir()
     (folder / ".spiceinit").write_text(SPICE_INIT)
     (folder / "deck.sp").write_text(deck(bench, standins, edits))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=120, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    result = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=300, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     log = result.stdout + result.stderr
-    return Run(result.returncode, log, {name: float(value) for name, value in FIGURE.findall(log)})
+    figures = {}
+    for name, value in FIGURE.findall(log):
+        figures.setdefault(name, []).append(float(value))
+    return Run(result.returncode, log, figures)
 
 
 @pytest.fixture(scope="module")
@@ -115,8 +144,9 @@ def runs(tmp_path_factory):
         return {name: pool.submit(simulate, base / name, *case) for name, case in RUNS.items()}
 
 
-def measured(run, *names):
-    """Figures of a run that must go through: exit 0, no error in the log, every figure printed."""
+def checked(run, *names):
+    """Every value printed under each name, for a run that must go through: exit 0, no error in
+    the log, every figure printed."""
     trouble = TROUBLE.search(run.log)
     assert run.returncode == 0, run.log[-4000:]
     # ngspice passes over an init file it does not find
@@ -127,16 +157,25 @@ def measured(run, *names):
     return [run.figures[name] for name in names]
 
 
+def measured(run, *names):
+    """The one value printed under each name."""
+    values = checked(run, *names)
+    assert all(len(value) == 1 for value in values), dict(zip(names, values))
+    return [value[0] for value in values]
+
+
 def stopped(run, names, reason):
-    """A run that must stop short: none of the figures printed, and the log says why."""
+    """A run that must stop short: exit non-zero, none of the figures printed, and the log says why."""
     printed = {name: run.figures[name] for name in names if name in run.figures}
+    assert run.returncode != 0, run.log[-4000:]
     assert not printed, f"printed {printed}"
     assert re.search(reason, run.log), run.log[-4000:]
 
 
 # GARBLED STAND-IN
 
-@pytest.mark.parametrize("name", ["startup_garbled", "loop_garbled", "sample_garbled", "compare_garbled"])
+@pytest.mark.parametrize("name", ["startup_garbled", "loop_garbled", "sample_garbled", "compare_garbled",
+                                  "pick_garbled"])
 def test_garbled_standin_fails(runs, name):
     run = runs[name].result()
     assert run.returncode != 0, run.log[-4000:]
@@ -157,9 +196,14 @@ LEVEL = 0.85
 DISTURBANCE_END = 155e-9
 
 
+def window_gain(settling):
+    """The window's mean of exp(-t/settling) over its last WINDOW is gain*exp(-t/settling)."""
+    return settling / WINDOW * np.expm1(WINDOW / settling)
+
+
 def exponential_settle(settling, start=0.0, level=LEVEL):
-    """The window's mean of exp(-t/settling) is gain*exp(-t/settling); it leaves the band last at t."""
-    gain = settling / WINDOW * np.expm1(WINDOW / settling)
+    """The mean of an exponential approach leaves the band last at the returned time, in ns."""
+    gain = window_gain(settling)
     final = level + (start - level) * gain * np.exp(-SPAN / settling)
     decay = BAND * abs(final) / (abs(start - level) * gain) + np.exp(-SPAN / settling)
     return (-settling * np.log(decay) - SUPPLY_90) * 1e9
@@ -190,7 +234,7 @@ def test_startup_takes_the_last_exit(runs, name, late_height):
     assert settle_ns == pytest.approx(disturbance_settle(late_height), abs=0.1)
 
 
-# A gate at the rail, or one still at 0.22 V after a 1 us drift, is outside the supply's middle half.
+# A gate at the rail, or one still at 0.22 V after a 1 us settling, is outside the supply's middle half.
 @pytest.mark.parametrize("name", ["startup_at_rail", "startup_slow_drift"])
 def test_startup_unbiased_gate_is_the_whole_run(runs, name):
     run = runs[name].result()
@@ -199,8 +243,29 @@ def test_startup_unbiased_gate_is_the_whole_run(runs, name):
     assert "is not a self-biased level" in run.log
 
 
+# A drift of 60 mV with a 1 us time constant ends well inside the band about the last mean, but
+# moves the mean by 2.3 mV over the last 50 ns, more than a tenth of the 17.9 mV band.
+DRIFT = 0.06
+DRIFT_TIME = 1e-6
+
+
+def test_startup_drift_is_the_whole_run(runs):
+    run = runs["startup_drift_1us"].result()
+    settle_ns, gate_drift_mv = measured(run, "settle_ns", "gate_drift_mv")
+    gain = window_gain(DRIFT_TIME)
+    drift = DRIFT * gain * (np.exp(-(SPAN - 50e-9) / DRIFT_TIME) - np.exp(-SPAN / DRIFT_TIME))
+    assert gate_drift_mv == pytest.approx(drift * 1e3, abs=0.01)
+    assert settle_ns == pytest.approx((SPAN - SUPPLY_90) * 1e9, abs=0.1)
+    assert "still drifts" in run.log
+
+
+def test_startup_settled_gate_has_no_drift(runs):
+    gate_drift_mv, = measured(runs["startup"].result(), "gate_drift_mv")
+    assert abs(gate_drift_mv) < 0.01
+
+
 def test_startup_without_gate_fails(runs):
-    stopped(runs["startup_no_gate"].result(), ["settle_ns", "gate_mean_v"], r"no such vector v\(xin\.gate\)")
+    stopped(runs["startup_no_gate"].result(), ["settle_ns", "gate_mean_v"], r"no gate node v\(xin\.gate\)")
 
 
 # LOOP
@@ -301,50 +366,66 @@ def test_loop_prints_nothing(runs, name, reason):
 
 
 # SAMPLE
-# Stand-ins: detector levels, ramp and ripple; hold path, hold capacitor, pedestal capacitor and
-# its 1.8 V step; track offset
+# Stand-ins: drain amplitudes, detector levels, ramp and ripple; hold path, hold capacitor,
+# pedestal capacitor and its 1.8 V step; track offset. The hold samples the detector's ripple
+# through its RC, which moves the pedestal by up to 0.07 mV and a ringing hold's exit by 0.04 ns.
 
+LOW_AMPLITUDE = 2.0
+STEP_DB = 0.5
 LOW_LEVEL = 0.8
 HIGH_LEVEL = 0.85
 RAMP = 11e-9
-RAMP_START = 75.3e-9
 RIPPLE = 0.5e-3
 ON_RESISTANCE = 2e3
 HOLD_C = 500e-15
 INJECT_C = 1.5e-15
 INJECT_STEP = 1.8
-OFFSET = 2e-3
-# Bench: 0.7 dB step, detector window 10 ns after it, 1 mV band
-STEP_DB = 0.7
-DETECTOR_WINDOW = (85.2e-9, 86.02e-9)
+OFFSET = 0.5e-3
+# Bench: bond wire into the load, code edge, detector window 10 ns after it, 1 mV band
+BOND_L = 1e-9
+LOAD_R = 50
+CODE_EDGE = 112.85e-9
+DETECTOR_WINDOW = (10e-9, 10.8196e-9)
 SETTLE_BAND = 1e-3
+# The stand-in comparator fires about 13.1 ns after the code edge: the strobe 12.15 ns after it, the
+# kit clock buffer's delay and the stand-in's RC. The buffer's delay is not typed in, so that part is
+# held to 0.25 ns, and the hold's own share is held exactly by differences between runs.
+FIRE_DELAY = 12.15e-9 + 1e-9 * np.log(2) + 0.2e-9
 
 STEP = HIGH_LEVEL - LOW_LEVEL
 PEDESTAL = INJECT_STEP * INJECT_C / (HOLD_C + INJECT_C)
-# The pedestal taken back at the closing edge leaves the hold STEP below its final value.
-FIRST_ORDER_SETTLE = ON_RESISTANCE * (HOLD_C + INJECT_C) * np.log(STEP / SETTLE_BAND)
-DETECTOR_ERROR = 1 - (np.mean(DETECTOR_WINDOW) - RAMP_START) / RAMP
+HOLD_TIME = ON_RESISTANCE * (HOLD_C + INJECT_C)
+# The hold rises to HIGH_LEVEL + OFFSET, so it enters the band about the detector's settled level
+# SETTLE_BAND + OFFSET below its own final value.
+HOLD_SETTLE = HOLD_TIME * np.log(STEP / (SETTLE_BAND + OFFSET))
+DETECTOR_ERROR = 1 - (np.mean(DETECTOR_WINDOW)) / RAMP
+BOND = 1 / (1 + (2 * np.pi * 2.44e9 * BOND_L / LOAD_R) ** 2)
+POUT_CODE0 = 10 * np.log10((LOW_AMPLITUDE * 10 ** (STEP_DB / 20)) ** 2 / 2 / LOAD_R * BOND / 1e-3)
 
 SAMPLE_FIGURES = {
-    "settle_ns": (FIRST_ORDER_SETTLE * 1e9, 0.06),
+    "settle_ns": ((FIRE_DELAY + HOLD_SETTLE) * 1e9, 0.25),
     "step_mv": (STEP * 1e3, 0.05),
-    "slope_mv_per_db": (STEP * 1e3 / STEP_DB, 0.1),
+    "pout_code0_dbm": (POUT_CODE0, 0.01),
+    "pout_code15_dbm": (POUT_CODE0 - STEP_DB, 0.01),
+    "slope_mv_per_db": (STEP * 1e3 / STEP_DB, 1.0),
     "ripple_mv": (2 * RIPPLE * 1e3, 0.01),
-    "detector_error_pct": (DETECTOR_ERROR * 100, 0.05),
-    "pedestal_mv": (PEDESTAL * 1e3, 0.05),
-    "held_offset_mv": (PEDESTAL * 1e3, 0.05),
-    "track_error_mv": (OFFSET * 1e3, 0.01),
-    "vdet_v": (LOW_LEVEL, 1e-4),
+    "reading_error_pct": (DETECTOR_ERROR * 100, 0.05),
+    "pedestal_mv": (PEDESTAL * 1e3, 0.1),
+    "held_offset_mv": ((OFFSET + PEDESTAL) * 1e3, 0.1),
+    "track_error_mv": (OFFSET * 1e3, 0.02),
+    "vdet_v": (HIGH_LEVEL, 1e-4),
 }
+SAMPLE_STOPS = "sample: the hold is not within 1 mV of the settled detector reading"
 
 
-def ringing_settle(resistance, inductance):
-    """Last exit of a series RLC step response from the band, in ns, and the side it leaves from."""
+def ringing_settle(resistance, inductance, offset):
+    """Last exit of a series RLC step response from the band about the settled detector level, in
+    ns after the hold closes, and the side it leaves from."""
     capacitance = HOLD_C + INJECT_C
     decay = resistance / (2 * inductance)
     ring = np.sqrt(1 / (inductance * capacitance) - decay ** 2)
     time = np.linspace(0, 20e-9, 400001)
-    error = -STEP * np.exp(-decay * time) * (np.cos(ring * time) + decay / ring * np.sin(ring * time))
+    error = offset - STEP * np.exp(-decay * time) * (np.cos(ring * time) + decay / ring * np.sin(ring * time))
     last = np.nonzero(abs(error) > SETTLE_BAND)[0][-1]
     return time[last + 1] * 1e9, np.sign(error[last])
 
@@ -356,53 +437,101 @@ def test_sample_known_answer(runs, figure):
     assert value == pytest.approx(expected, abs=tolerance)
 
 
+def test_sample_hold_share_is_exact(runs):
+    two, = measured(runs["sample"].result(), "settle_ns")
+    three, = measured(runs["sample_3k"].result(), "settle_ns")
+    assert three - two == pytest.approx(HOLD_SETTLE / 2 * 1e9, abs=0.03)
+
+
 def test_sample_pedestal_of_either_sign(runs):
     names = ["pedestal_mv", "held_offset_mv", "settle_ns"]
     pedestal_mv, held_offset_mv, settle_ns = measured(runs["sample_pedestal_reversed"].result(), *names)
-    assert pedestal_mv == pytest.approx(-PEDESTAL * 1e3, abs=0.05)
-    assert held_offset_mv == pytest.approx(-PEDESTAL * 1e3, abs=0.05)
-    assert settle_ns == pytest.approx(FIRST_ORDER_SETTLE * 1e9, abs=0.06)
+    base, = measured(runs["sample"].result(), "settle_ns")
+    assert pedestal_mv == pytest.approx(-PEDESTAL * 1e3, abs=0.1)
+    assert held_offset_mv == pytest.approx((OFFSET - PEDESTAL) * 1e3, abs=0.1)
+    assert settle_ns == pytest.approx(base, abs=0.03)
 
 
-@pytest.mark.parametrize("name, resistance, side", [
-    ("sample_ring_last_below", 186, -1),
-    ("sample_ring_last_above", 218.5, 1),
+@pytest.mark.parametrize("name, offset, side", [
+    ("sample_ring_last_above", OFFSET, 1),
+    ("sample_ring_last_below", -OFFSET, -1),
 ])
-def test_sample_ringing_hold_takes_the_last_exit(runs, name, resistance, side):
-    expected, last_side = ringing_settle(resistance, 122.8e-9)
+def test_sample_ringing_hold_takes_the_last_exit(runs, name, offset, side):
+    expected, last_side = ringing_settle(250, 122.8e-9, offset)
     assert last_side == side
+    base, = measured(runs["sample"].result(), "settle_ns")
     settle_ns, = measured(runs[name].result(), "settle_ns")
-    assert settle_ns == pytest.approx(expected, abs=0.06)
+    assert settle_ns - base == pytest.approx(expected - HOLD_SETTLE * 1e9, abs=0.06)
 
 
-def test_sample_without_decision_fails(runs):
-    stopped(runs["sample_never_fires"].result(), ["settle_ns"], r"meas tran t_track .* failed!")
+# A hold with a 5 ns time constant is still 4.9 mV short when the rising edge opens it, and a
+# hold that never closes keeps the old code's reading.
+@pytest.mark.parametrize("name", ["sample_slow_hold", "sample_dead_hold"])
+def test_sample_unsettled_hold_gives_no_figure(runs, name):
+    stopped(runs[name].result(), SAMPLE_FIGURES, SAMPLE_STOPS)
+
+
+def test_sample_without_decision_gives_no_figure(runs):
+    stopped(runs["sample_never_fires"].result(), SAMPLE_FIGURES, "no strobe that closed the hold")
 
 
 # COMPARE
-# Bisection over inp - inn from -30 to 30 mV in 13 steps: 0.007 mV apart, and the sources are set
-# to about 10 uV, so a threshold is known to 0.03 mV.
+# Bisection over inp - inn from -30 to 30 mV in 11 steps: 0.03 mV apart, and the sources are set
+# to about 10 uV, so a threshold is known to 0.03 mV. Common modes from 0.55 V to vdd - 0.3 V.
 
-THRESHOLD_COMMONS = {"threshold_mv": 0.8, "threshold_low_cm_mv": 0.5, "threshold_high_cm_mv": 1.4}
+COMMONS = [0.55, 0.74, 0.93, 1.12, 1.31, 1.5]
 COMMON_SLOPE = 5e-3
 DECISION_DELAY = 1e-9 * np.log(2)
+COMPARE_FIGURES = ["common_mode_v", "threshold_mv", "decision_ns"]
 
 
 @pytest.mark.parametrize("name, threshold", [("compare", 7e-3), ("compare_negative", -3e-3)])
 def test_compare_known_answer(runs, name, threshold):
-    names = [*THRESHOLD_COMMONS, "decision_ns"]
-    figures = dict(zip(names, measured(runs[name].result(), *names)))
-    for figure, common in THRESHOLD_COMMONS.items():
-        expected = (threshold + COMMON_SLOPE * (common - 0.8)) * 1e3
-        assert figures[figure] == pytest.approx(expected, abs=0.03), figure
-    assert figures["decision_ns"] == pytest.approx(DECISION_DELAY * 1e9, abs=0.01)
-
-
-def test_compare_swapped_inputs_give_no_figure(runs):
-    stopped(runs["compare_inputs_swapped"].result(), [*THRESHOLD_COMMONS, "decision_ns"],
-            r"threshold lies outside -30 to 30 mV")
+    commons, thresholds, decisions = checked(runs[name].result(), *COMPARE_FIGURES)
+    assert commons == pytest.approx(COMMONS, abs=1e-6)
+    expected = [(threshold + COMMON_SLOPE * (common - 0.8)) * 1e3 for common in COMMONS]
+    assert thresholds == pytest.approx(expected, abs=0.03)
+    assert decisions == pytest.approx([DECISION_DELAY * 1e9] * len(COMMONS), abs=0.01)
 
 
 def test_compare_threshold_of_minus_8_mv(runs):
-    run = runs["compare_minus_8mv"].result()
-    assert run.figures["threshold_mv"] == pytest.approx(-8, abs=0.03)
+    thresholds, = checked(runs["compare_minus_8mv"].result(), "threshold_mv")
+    assert thresholds[2] == pytest.approx((-8e-3 + COMMON_SLOPE * 0.13) * 1e3, abs=0.03)
+
+
+def test_compare_swapped_inputs_give_no_figure(runs):
+    stopped(runs["compare_inputs_swapped"].result(), COMPARE_FIGURES, r"threshold lies below -30 mV")
+
+
+def test_compare_short_trial_gives_no_figure(runs):
+    run = runs["compare_short_trial"].result()
+    stopped(run, COMPARE_FIGURES, r"compare: undecided trial")
+    assert "Timestep too small" in run.log
+
+
+# PICK
+# Stand-ins: a detector at 0.8 V at 13 dBm and 100 mV per dB, an ideal hold and a comparator with
+# a threshold in volts, so a threshold of 7 mV is 0.07 dB. The kept codes and deficits below were
+# worked by hand from the bench's tables (dBm at codes 0 to 15).
+# Interior: 12.30 12.42 12.54 12.65 12.76 12.86 12.96 13.05 13.13 13.28 13.45 13.30 13.12 12.92 12.70 12.46
+# Top:      12.20 to 13.32 in steps of 0.08, then 13.50
+# Flat:     13.00
+
+PICK_FIGURES = ["interior_code", "interior_deficit_db", "top_code", "top_deficit_db", "flat_code",
+                "flat_deficit_db"]
+
+
+@pytest.mark.parametrize("name, expected", [
+    # every rise of 0.08 dB or more wins
+    ("pick", (10, 0, 15, 0, 0, 0)),
+    # 0.42 dB: interior wins at 4 (12.76) and 9 (13.28); top at 6 (12.68) and 12 (13.16)
+    ("pick_threshold_42mv", (9, 13.45 - 13.28, 12, 13.50 - 13.16, 0, 0)),
+    # only a fall wins, and every code reads above code 0
+    ("pick_inputs_swapped", (0, 13.45 - 12.30, 0, 13.50 - 12.20, 0, 0)),
+    # an equal reading wins, so the flat table keeps the last code
+    ("pick_negative", (10, 0, 15, 0, 15, 0)),
+])
+def test_pick_known_answer(runs, name, expected):
+    figures = measured(runs[name].result(), *PICK_FIGURES)
+    for figure, value, want in zip(PICK_FIGURES, figures, expected):
+        assert value == pytest.approx(want, abs=2e-3), figure

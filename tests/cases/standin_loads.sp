@@ -5,12 +5,7 @@ cin in vss 50f
 rout out vss 1k
 .ends pa_taper
 
-.subckt pa_drv_final in out vdd vss
+.subckt pa_core in drain b0 b1 b2 b3 vdd vss gate mid cg n0 n1 n2 n3 g0 g1 g2 g3
 cin in vss 50f
-rout out vss 1k
-.ends pa_drv_final
-
-.subckt pa_switch gate drain vdd vss
-cgate gate vss 50f
 rdrain drain vss 1k
-.ends pa_switch
+.ends pa_core
