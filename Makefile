@@ -35,10 +35,11 @@ build/merged/pa_core.spice: build/layout/pa_core.gds layout/merge_fingers.py
 
 # RUNS
 sim: all
-	@echo "make sim: the whole-circuit search at tt (supply ramp, reset, 15 codes, final window), about 2.5 CPU-minutes"
+	@echo "make sim: the whole-circuit search at tt (supply ramp, reset, 15 codes, final window), about 4 CPU-minutes with the extracted core"
 	signoff sim $(CONFIG) search --corner tt
 
-sweep:
+sweep: layout
+	@echo "make sweep: every code at tt, ss_hot and ff_cold with the extracted core, about 10 CPU-minutes on 3 workers"
 	$(PYTHON) sizing/sweep.py
 
 tables:
