@@ -11,13 +11,8 @@ rpa vpa_l vpa_pin 0.2
 vhalf half 0 {vdd/2}
 
 * CORE RAIL DECOUPLING
-* The bench builds the IP from its blocks, so it carries the core-rail decoupling of classe_pa and
-* nothing more: 200 pF, half of it damped by 1 ohm.
-xcdec1 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=160 l=160
-xcdec2 vdd 0 sky130_fd_pr__cap_mim_m3_1 w=160 l=160
-xcdec3 vdd dec_damp sky130_fd_pr__cap_mim_m3_1 w=160 l=160
-xcdec4 vdd dec_damp sky130_fd_pr__cap_mim_m3_1 w=160 l=160
-xrdec dec_damp 0 sky130_fd_pr__res_generic_po w=48 l=1
+* the IP's own, as classe_pa holds it
+xdecap vdd 0 pa_decap
 
 * RFC
 lrfc vpa_pin rfc_mid 100n

@@ -11,13 +11,7 @@ xcore taper_out drain b0 b1 b2 b3 vdd vss gate mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa
 xout drain rf_out vss pa_outnet
 
 * CORE RAIL DECOUPLING
-* 200 pF on the die. Half of it is damped by 1 ohm, so the rail does not
-* ring against the 1 nH supply lead.
-xcdec1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
-xcdec2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
-xcdec3 vdd dec_damp sky130_fd_pr__cap_mim_m3_1 w=160 l=160
-xcdec4 vdd dec_damp sky130_fd_pr__cap_mim_m3_1 w=160 l=160
-xrdec dec_damp vss sky130_fd_pr__res_generic_po w=48 l=1
+xdecap vdd vss pa_decap
 
 * DETECTION
 xdet rf_out vdet vdd vss pa_det

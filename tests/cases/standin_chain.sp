@@ -19,3 +19,7 @@ bdrain drain vss v = ((v(b0) > v(vdd)/2) ? {low_amplitude} : {high_amplitude})*s
 .subckt pa_outnet drain out vss
 eout out vss drain vss 1
 .ends pa_outnet
+
+.subckt pa_decap vdd vss
+cdecap vdd vss 200p
+.ends pa_decap
