@@ -26,8 +26,8 @@ schematic runs unless a row says otherwise.
      - critical
      - Ron·W and Cout/W measured first at three gate drives and three
        corners. The cascode also saturates near 0.13 A for 1500 um at
-       1.7 V of gate drive, so it was widened to 2520 um and R raised to
-       16 ohm (see Design failures).
+       1.7 V of gate drive, so it was widened, to 2970 um in the end, and
+       R raised to 16 ohm (see Design failures).
      - ``make tables`` (sizing/tables/switch_*.csv); search bench pout and
        drain_efficiency at ss_hot
      - measured; ss_hot figures in the README
@@ -47,7 +47,8 @@ schematic runs unless a row says otherwise.
        falls with shunt C at every C2, because the stack's own drain
        capacitance is already above the optimum. No interior maximum
        exists on these transistors.
-     - ``make sweep`` (doc/sweep_tt.csv, doc/sweep_tt.png)
+     - ``make sweep`` (doc/sweep_tt.csv, doc/sweep_ss_hot.csv,
+       doc/sweep_ff_cold.csv, doc/sweep.png)
      - open, listed in signoff/pending
    * - DR4
      - A negative net comparator threshold lets every small downhill step
@@ -55,9 +56,11 @@ schematic runs unless a row says otherwise.
      - critical
      - pa_cmp has a built-in positive threshold; both StrongARM outputs
        carry equal loads.
-     - compare bench prints threshold_mv at every corner; the logic and
-       model bench cases are not built yet
-     - partly covered
+     - compare bench prints threshold_mv at six common modes at every
+       corner and over 10 mismatch samples (cmp_threshold_mismatch); pick
+       bench flat table (pick_flat); the logic and model bench cases are not
+       built yet
+     - partly covered; the threshold stays at 4.5 to 8.3 mV over the samples
    * - DR5
      - The spread of calibrated power has a floor above 4 dB from the
        drain rail and the coil's metal loss.
@@ -71,7 +74,7 @@ schematic runs unless a row says otherwise.
      - With the final driver on vdd, |vdg| of the thin switch reaches
        1.98 V at ff_cold.
      - critical
-     - pa_drv_final runs from its own rail through 8 ohm of poly with a
+     - The final driver in pa_core runs from its own rail through 8 ohm of poly with a
        damped 40 pF decoupling MIM.
      - vdg_switch at ff_cold in the search bench
      - see the README's table
@@ -86,8 +89,8 @@ schematic runs unless a row says otherwise.
    * - DR8
      - H2 at the load is about -22 dBc without a trap.
      - major
-     - No trap was needed: the sweep gives -27.5 dBc or less over all
-       codes and C2 values at tt.
+     - No trap was needed: the sweep gives -28 dBc or less over every code
+       at tt, ss_hot and ff_cold on the extracted core.
      - h2 row of the search bench; ``make sweep``
      - met at tt
    * - DR9

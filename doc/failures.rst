@@ -146,7 +146,9 @@ cascode with a 200/540 um final driver and the same input stage gave
 9.77 dBm and 24.2% at ss_hot, 13.91 dBm, 35.4% and 94.0 mW at tt. Raising
 C2 from 3.7 to 4.3 pF (excess reactance 0.6 R to 0.7 R) then gave 9.69 dBm
 and 24.7% at ss_hot, 13.73 dBm, 36.2% and 89.7 mW at tt, and 16.59 dBm at
-ff_cold. This is the design now in the cells. A 3300 um cascode or a
+ff_cold. This is the design now in the cells; with the drawn core and the bank of
+80 um switches (below) the whole-circuit search gives 9.65 dBm and 26.2% at
+ss_hot, 13.69 dBm, 36.7% and 90.6 mW at tt. A 3300 um cascode or a
 1200 um switch on top added at most 0.2 dB at ss_hot and cost 0.3 to 0.6
 points of efficiency and up to 9 mW at tt.
 
@@ -183,8 +185,8 @@ above.
 Spread of calibrated power over the corners
 -------------------------------------------
 
-The spread was 7.69 dB in the first cut and is 7.22 dB now (search bench,
-9.63 dBm at ss_hot to 16.85 dBm at ff_cold, schematic, no pads).
+The spread was 7.69 dB in the first cut and is 6.88 dB now (search bench,
+9.65 dBm at ss_hot to 16.53 dBm at ff_cold, extracted core, with pads).
 
 Terms from the single-code runs of attempt 3, ff_cold against ss_hot: the
 drain rail gives 1.45 dB (1.3 V against 1.1 V); the network's efficiency,
@@ -341,3 +343,28 @@ Search deck numerics and its replica
   transistor into one instance (layout/merge_fingers.py). It runs about 15
   times faster and gives 0.05 dB less load power and 1.1 points less drain
   efficiency than the single fingers at tt (single-code run).
+
+Detection path within a code window
+-----------------------------------
+
+- The hold ended 1.1 to 1.3 mV short when it opened at tt. Its switch was
+  about 7.7 kohm near 1 V, where the nfet and the 2 um pfet are both weak,
+  and the filter's 1.9 kohm had to recharge the hold's charge. The switch
+  is now 8/6 um, a 2 um pfet dummy takes back part of the pfet's charge so
+  the pedestal stays positive, and the filter has a quarter of the
+  resistance with four times the capacitance.
+- After the code step from 15 to 0 the amplifier overshoots by 0.5 to
+  0.8 dB, and a peak follower falls only as fast as its sink discharges the
+  peak node. The sink current was doubled (Rb 16 kohm) and the bleed
+  quadrupled (Rs 76 kohm). At ff_cold the hold still takes 24.6 of its
+  25 ns, most of it the amplifier's own tail.
+- With mismatch the comparator's threshold at a 0.4 V common mode spread
+  from -26 to +14 mV, because the preamp's tail leaves saturation there,
+  and the detector's output had fallen to 0.44 V at ss_hot. A 4 um clamp
+  raises the output by about 0.12 V (at least 0.56 V at every corner), and
+  the compare bench's common modes run from 0.55 V to vdd - 0.3 V, which
+  covers the detector's output of 0.56 to 1.64 V.
+- Bench pitfalls: a failed meas keeps its old value, so every measure is
+  given a sentinel first; in let, '>' is an output redirection, so 'gt' is
+  used; the pick bench selects its table with a source and alter, because
+  a comparison in a B-source parameter gives 0.

@@ -25,40 +25,86 @@ cycle, and keeps the code whose detector reading at the load is highest.
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet), from the search
-bench of `signoff run signoff/classe_pa.toml`, except where a row names
-another bench. Each is measured after calibration, at the calibrated code.
+Figures are from the whole-circuit search with pa_core's extracted layout
+(Magic's extraction with each transistor's fingers merged) and every other
+block as a schematic, `signoff sim signoff/classe_pa.toml search --corner C`
+on the committed design. The detection-path rows come from their own
+benches. Each search figure is measured after calibration, at the
+calibrated code.
 
 | row | tt | ss_hot | ff_cold | limit | bench |
 |---|---|---|---|---|---|
-| function_tt, cal_error (dB) | -0.002 | -0.014 | -0.003 | at most 0.5 | search |
+| function_tt, cal_error (dB) | -0.002 | -0.015 | -0.006 | at most 0.5 | search |
 | search_cycles | 16 | 16 | 16 | at most 20 | search |
-| pout (dBm) | 12.87 | **8.39** | 16.08 | at least 10 | search |
-| drain_efficiency (%) | 32.1 | **20.7** | 43.2 | at least 25 | search |
-| h2 (dBc) | -30.2 | -39.7 | -29.2 | at most -20 | search |
-| h3 (dBc) | -44.7 | -43.8 | -44.5 | at most -20 | search |
-| vds_hv (V) | 1.42 | 1.13 | 1.63 | at most 5.5 | search |
-| vdg_hv (V) | 1.30 | 1.10 | 1.51 | at most 5.5 | search |
-| vds_switch (V) | 1.06 | 0.88 | 1.29 | at most 1.98 | search |
-| vdg_switch (V) | 1.68 | 1.50 | 1.88 | at most 1.98 | search |
-| total_power (mW) | 81.4 | | | at most 100, tt only | search |
-| pout spread (dB) | 7.69 | | | at most 4 | search, three corners |
-| sh_settling (ns) | 7.2 | 8.5 | 4.9 | at most 25 | sample |
-| cmp_decision (ns) | 0.77 | 1.22 | 0.56 | at most 25 | compare |
-| input_startup (ns) | 35.0 | 47.4 | 27.7 | at most 100 | startup |
-| input_stability (deg) | 88.0 | 81.5 | 96.0 | at least 60 | loop |
-| stretch: pout (dBm) | 12.87 | | | at least 12 | search |
-| stretch: drain_efficiency (%) | 32.1 | | | at least 35 | search |
+| pout (dBm) | 13.69 | **9.65** | 16.53 | at least 10 | search |
+| drain_efficiency (%) | 36.7 | 26.2 | 44.1 | at least 25 | search |
+| h2 (dBc) | -31.4 | -39.9 | -28.6 | at most -20 | search |
+| h3 (dBc) | -45.9 | -46.9 | -45.3 | at most -20 | search |
+| vds_hv (V) | 1.61 | 1.28 | 2.12 | at most 5.5 | search |
+| vdg_hv (V) | 1.63 | 1.38 | 1.84 | at most 5.5 | search |
+| vds_switch (V) | 0.94 | 0.80 | 1.14 | at most 1.98 | search |
+| vdg_switch (V) | 1.71 | 1.47 | 1.91 | at most 1.98 | search |
+| total_power (mW) | 90.6 | | | at most 100, tt only | search |
+| pout spread (dB) | **6.88** | | | at most 4 | search, three corners |
+| sh_settling (ns) | 16.3 | 20.0 | 24.6 | at most 25 | sample |
+| cmp_decision (ns) | 0.83 to 0.97 | 1.21 to 1.31 | 0.55 to 0.68 | at most 25 | compare |
+| input_startup (ns) | 34.2 | 45.3 | 27.5 | at most 100 | startup |
+| input_stability (deg) | 87.7 | 79.9 | 101.7 | at least 60 | loop |
+| pick_interior, pick_top (dB) | 0.000 | 0.000 | 0.000 | at most 0.3 | pick |
+| pick_flat (kept code) | 0 | 0 | 0 | at most 0 | pick |
+| core_pout (dBm) | 14.07 | 10.17 | 16.77 | at least 10 | core, signoff/pa_core.toml |
+| stretch: pout (dBm) | 13.69 | | | at least 12 | search |
+| stretch: drain_efficiency (%) | 36.7 | | | at least 35 | search |
 
-Bold figures miss their limit and stand in signoff/pending with the spread,
-the model, logic and flow rows, the drawn cells and the planted faults,
-which are not built yet. The comparator's built-in threshold is 7.1 mV at
-tt, 8.6 mV at ss_hot and 6.2 mV at ff_cold (compare bench).
+Mismatch rows, ten fixed-seed samples at tt unless stated:
 
-The search always keeps code 0, the smallest shunt capacitance: load power
-falls monotonically with bank code at every corner, so the search has no
-interior optimum to find. doc/failures.rst gives the cause, and
-`make sweep` draws the curve (doc/sweep_tt.png).
+| row | result | limit | bench |
+|---|---|---|---|
+| cmp_threshold_mismatch | 4.50 to 8.31 mV (sigma 0.69 mV) | above 0 | compare |
+| pick_interior_mismatch | code 10 kept in every sample, deficit under 0.0001 dB | at most 0.3 dB | pick |
+| cal_error_mismatch, four samples | see the CI run below | at most 0.5 dB | search |
+
+Bold figures miss their limit and stand in signoff/pending with the model,
+logic and flow rows and two planted faults, which are not built yet. The
+search bench also prints, at tt, ss_hot and ff_cold: the calibration gain
+(0.002, 0.015 and 0.006 dB), the cascode gate's ripple (58, 40 and 82 mV
+peak to peak) and its mean while the stack conducts (1.783, 1.608 and
+1.955 V), the cascode's Vds against its Vgs - Vth at its current peak
+(0.13 against 0.81 V, 0.41 against 0.63 V, 0.16 against 0.99 V, so it stays
+in triode), the vdd pin's ripple (7, 5 and 10 mV), the drain at turn-on
+(2.35, 1.86 and 2.89 V), the highest Vds and Vdg of any 5 V device over the
+whole search (1.98, 1.77 and 2.33 V) and the number of codes that won (0).
+
+## Where the optimum lies
+
+Load power falls with every code at every corner (`make sweep`,
+doc/sweep.png and doc/sweep_*.csv, extracted core, codes forced): from
+13.67 to 13.36 dBm at tt, 9.64 to 9.10 dBm at ss_hot and 16.52 to 16.31 dBm
+at ff_cold. The optimum lies below the bank's range, because code 0 alone
+carries more drain capacitance than the Class-E optimum wants. Measured
+by charge over the off-interval at tt, code 0's drain capacitance is
+3.73 pF against a finite-Q C1 of 0.92 pF, most of it the cascode's, which
+shows the thin switch's drain while it still conducts. The search
+therefore keeps code 0 everywhere and gains only what separates a slot from
+the final window. A drain tuning coil that moved the optimum into the bank
+was tried and costs more than it gains: it was flat to 0.03 dB at tt, and
+it took drain efficiency at ss_hot from 24.1% to 14.4% (Design failures).
+That the loop finds an interior maximum when one exists is shown by the
+pick bench on known power tables.
+
+## Detector
+
+The detector departs from the plain diode-connected rectifier of the
+specification. A diode-connected nfet_01v8 clamps the troughs of a 34 fF
+capacitive tap at the load one threshold below vdd, and an nfet source
+follower with its drain at vdd takes the tap's peaks onto a 1.6 pF node,
+followed by a two-section RC filter of 270 and 220 ohm. We chose this form
+for speed. The hold must be charged within one code window, the 12.5 ns
+from the strobe to the next rising edge, and an RC filter hung on a diode
+tap needs a resistor well above the tap's reactance, so its output
+resistance of over 10 kohm could not charge the hold node in time. The
+follower charges the hold from the rail through the 490 ohm filter, while
+the clamp keeps the detection on a diode-connected MOS device.
 
 ## Use
 
@@ -83,35 +129,61 @@ slots after it were still rising.
 
 ## Spread of calibrated power
 
-The spread across corners was estimated at 5.5 to 6 dB before design:
-1.45 dB from the drain rail, about 2.5 dB from L2's metal loss (the kit's
-met5 moves by +57% at ss_hot and -40% at ff_cold), and 0.5 to 1 dB from the
-switch stack. There is no L-match coil, so that term is zero here. The
-measured spread is 7.69 dB (8.39 dBm at ss_hot, 16.08 dBm at ff_cold). Its
-split into terms has not been measured yet. The coil's Q of 10 at
+The spread across corners was estimated at 5.5 to 6 dB before design. It
+is 6.88 dB (9.65 dBm at ss_hot to 16.53 dBm at ff_cold, extracted core).
+From single-code runs of the power chain, ff_cold against ss_hot: the drain
+rail gives 1.45 dB, the output network's efficiency (81% against 58%,
+almost all of it the coil's met5 through the kit's resistor corner and
+temperature) 1.46 dB, and the stack 4.1 dB, 1.1 dB of it as the stage's
+efficiency and 3.0 dB as the current it draws. The coil's Q of 10 at
 2.44 GHz is 83% metal loss and 17% substrate loss, from the spiral's
-geometry (models/coil.sp).
+geometry (models/coil.sp). The three recorded attempts are in
+doc/failures.rst.
+
+## Departures from the specification's topology
+
+- There is no fixed shunt MIM beside the bank. The stack's own drain
+  capacitance already exceeds the shunt capacitance that load power wants,
+  so it stands in the fixed capacitor's place.
+- Each bank unit's switched node is biased to half the drain's DC by two
+  equal high_po resistors, one from the drain and one to ground. Its
+  troughs then stay within 0.06 V of ground while the switch is off, and a
+  bit that turns on pulls half the charge out of the drain that a bias at
+  the drain's full DC would, so code changes settle within the search's
+  slots (Design failures).
+- The detector is a clamp and a source-follower peak detector (Detector,
+  above).
 
 ## Building and testing
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, with ngspice 45, Verilator and the sky130A kit under $PDK_ROOT.
-signoff's last line is its verdict, and only SIGNOFF PASS is signed off.
-Python packages come from PyPI: numpy and pytest, and matplotlib for
-`make sweep`.
+machine, with ngspice 45, Verilator, Magic, netgen, KLayout and the sky130A
+kit under $PDK_ROOT. signoff's last line is its verdict, and only SIGNOFF
+PASS is signed off. Python packages come from PyPI: numpy, pytest and
+gdstk, and matplotlib for `make sweep`.
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the logic library and runs the whole-circuit search at tt, printing its figures |
+| `make` | builds the logic library, draws pa_core (build/layout/pa_core.gds) and writes the merged extraction that the whole-circuit runs take |
+| `make sim` | the whole-circuit search at tt, printing its figures, about 4 CPU-minutes |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ |
-| `make sweep` | load power, drain efficiency, H2, H3 and peak drain voltage against every code and five C2 values at tt (doc/sweep_tt.csv and .png) |
+| `make sweep` | load power, drain efficiency, H2, H3, peak drain voltage and drain voltage at switch turn-on against every code at tt, ss_hot and ff_cold, codes forced (doc/sweep_*.csv, doc/sweep.png), and code 0's drain capacitance at tt by charge over the off-interval |
+| `make crossings` | each block's shortest bench at four crossings of the ranges, outside CI (doc/crossings.rst) |
 | `make tables` | regenerates the gm/ID, inverter delay and Ron·Cout tables in sizing/tables/ |
 
+pa_core's layout (doc/pa_core_layout.png, 151,550 um2) is clean in Magic
+and KLayout DRC and matches in netgen LVS (`signoff run
+signoff/pa_core.toml`). Magic's extraction holds every finger as its own
+instance, 631 in all, which ngspice runs about 15 times slower than one
+instance a device. The whole-circuit runs therefore take the same
+extraction with each transistor's parallel fingers merged
+(layout/merge_fingers.py), which at tt gives 0.05 dB less load power and
+1.1 points less drain efficiency than the single fingers (single-code
+run). The core bench of signoff/pa_core.toml runs on Magic's own netlist.
+
 CI runs `.ci/run`: it installs the Python packages, builds the logic
-library, runs `make test` and prints signoff/pending. On a clean clone on
-8 cores it took 4.2 minutes, of which pytest (182 tests) took 1.3 minutes
-and `signoff run` 2.8 minutes. The search bench takes 2.0 CPU minutes at
-one corner.
+library and the layout, runs `make test` and prints signoff/pending.
+CI_DURATION
 
 ## Layout of the repository
 
@@ -121,7 +193,8 @@ one corner.
 | models/coil.sp | the nine-element spiral model of L2 |
 | rtl/ | cal_fsm.sv and its wrapper for d_cosim |
 | benches/ | ngspice decks of the sign-off benches and the search bench's measurement |
-| sizing/ | device tables, the Class-E routine and the code sweep |
+| layout/ | the gdstk script that draws pa_core, its picture and the finger merge of its extraction |
+| sizing/ | device tables, the Class-E routine, the code sweep and the crossings table |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design failures and the sweep's results |
+| doc/ | design review, design failures, the sweep's results, the crossings and the layout picture |
 | tests/ | pytest; tests/cases holds inputs written for the tests |
