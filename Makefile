@@ -47,7 +47,8 @@ tables:
 
 crossings: all
 	@echo "make crossings: each block's shortest bench at four crossings of the ranges, about 25 CPU-minutes on 6 cores"
-	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 6 --out build/crossings
+# A missed or unmeasured row is a result to record, so the table is written whatever signoff sim returns.
+	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 6 --out build/crossings
 	$(PYTHON) sizing/crossings.py build/crossings/spec $(CROSSING_CORNERS) "signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)" > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
 

@@ -39,6 +39,12 @@ def test_signoff_verdicts_are_kept():
     assert cells_of(text, "comparator decision")[-1] == "met on the schematic"
 
 
+def test_escaped_pipe_stays_inside_its_cell():
+    text = crossings.main(CASE, "ss_cold_low,ff_hot_low", "make crossings")
+    assert cells_of(text, "peak \\|drain-to-source\\| voltage")[1:] == [
+        "at most 5.5", "2.08", "V", "ff_hot_low", "1.26", "2.08", "met on the schematic"]
+
+
 def test_value_at_an_unknown_corner_fails():
     with pytest.raises(crossings.TableError):
         crossings.main(CASE, "ss_cold_low", "make crossings")

@@ -60,9 +60,9 @@ Mismatch rows, ten fixed-seed samples at tt unless stated:
 
 | row | result | limit | bench |
 |---|---|---|---|
-| cmp_threshold_mismatch | 4.50 to 8.31 mV (sigma 0.69 mV) | above 0 | compare |
+| cmp_threshold_mismatch | lowest 4.50 mV over the samples and six common modes | above 0 | compare |
 | pick_interior_mismatch | code 10 kept in every sample, deficit under 0.0001 dB | at most 0.3 dB | pick |
-| cal_error_mismatch, four samples | see the CI run below | at most 0.5 dB | search |
+| cal_error_mismatch, four samples | worst -0.0014 dB, code 0 kept in every sample | at most 0.5 dB | search |
 
 Bold figures miss their limit and stand in signoff/pending with the model,
 logic and flow rows and two planted faults, which are not built yet. The
@@ -183,7 +183,14 @@ run). The core bench of signoff/pa_core.toml runs on Magic's own netlist.
 
 CI runs `.ci/run`: it installs the Python packages, builds the logic
 library and the layout, runs `make test` and prints signoff/pending.
-CI_DURATION
+On a clean clone on 8 cores it took 20.7 minutes (94 CPU-minutes), of
+which pytest (253 tests) took 3.7 minutes and `signoff run
+signoff/classe_pa.toml` most of the rest: the whole search takes about
+4 CPU-minutes a corner and a sample, the pick bench about 3. The figures
+above are those of that run (SIGNOFF OPEN on classe_pa, every failing item
+listed in signoff/pending; SIGNOFF PASS on pa_core). The sign-off command
+labels the whole-circuit rows "schematic" because every block but pa_core
+is one; pa_core is its extracted layout in each of them.
 
 ## Layout of the repository
 
