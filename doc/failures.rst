@@ -147,8 +147,8 @@ cascode with a 200/540 um final driver and the same input stage gave
 C2 from 3.7 to 4.3 pF (excess reactance 0.6 R to 0.7 R) then gave 9.69 dBm
 and 24.7% at ss_hot, 13.73 dBm, 36.2% and 89.7 mW at tt, and 16.59 dBm at
 ff_cold. This is the design now in the cells; with the drawn core and the bank of
-80 um switches (below) the whole-circuit search gives 9.65 dBm and 26.2% at
-ss_hot, 13.69 dBm, 36.7% and 90.6 mW at tt. A 3300 um cascode or a
+80 um switches (below) the whole-circuit search gives 9.64 dBm and 26.2% at
+ss_hot, 13.68 dBm, 36.6% and 90.8 mW at tt. A 3300 um cascode or a
 1200 um switch on top added at most 0.2 dB at ss_hot and cost 0.3 to 0.6
 points of efficiency and up to 9 mW at tt.
 
@@ -186,7 +186,7 @@ Spread of calibrated power over the corners
 -------------------------------------------
 
 The spread was 7.69 dB in the first cut and is 6.88 dB now (search bench,
-9.65 dBm at ss_hot to 16.53 dBm at ff_cold, extracted core, with pads).
+9.64 dBm at ss_hot to 16.53 dBm at ff_cold, extracted core, with pads).
 
 Terms from the single-code runs of attempt 3, ff_cold against ss_hot: the
 drain rail gives 1.45 dB (1.3 V against 1.1 V); the network's efficiency,

@@ -27,24 +27,24 @@ cycle, and keeps the code whose detector reading at the load is highest.
 
 Figures are from the whole-circuit search with pa_core's extracted layout
 (Magic's extraction with each transistor's fingers merged) and every other
-block as a schematic, `signoff sim signoff/classe_pa.toml search --corner C`
-on the committed design. The detection-path rows come from their own
+block as a schematic, in `signoff run signoff/classe_pa.toml` in CI on a
+clean clone. The detection-path rows come from their own
 benches. Each search figure is measured after calibration, at the
 calibrated code.
 
 | row | tt | ss_hot | ff_cold | limit | bench |
 |---|---|---|---|---|---|
-| function_tt, cal_error (dB) | -0.002 | -0.015 | -0.006 | at most 0.5 | search |
+| function_tt, cal_error (dB) | -0.002 | -0.015 | -0.005 | at most 0.5 | search |
 | search_cycles | 16 | 16 | 16 | at most 20 | search |
-| pout (dBm) | 13.69 | **9.65** | 16.53 | at least 10 | search |
-| drain_efficiency (%) | 36.7 | 26.2 | 44.1 | at least 25 | search |
+| pout (dBm) | 13.68 | **9.64** | 16.53 | at least 10 | search |
+| drain_efficiency (%) | 36.6 | 26.2 | 44.0 | at least 25 | search |
 | h2 (dBc) | -31.4 | -39.9 | -28.6 | at most -20 | search |
 | h3 (dBc) | -45.9 | -46.9 | -45.3 | at most -20 | search |
 | vds_hv (V) | 1.61 | 1.28 | 2.12 | at most 5.5 | search |
 | vdg_hv (V) | 1.63 | 1.38 | 1.84 | at most 5.5 | search |
 | vds_switch (V) | 0.94 | 0.80 | 1.14 | at most 1.98 | search |
 | vdg_switch (V) | 1.71 | 1.47 | 1.91 | at most 1.98 | search |
-| total_power (mW) | 90.6 | | | at most 100, tt only | search |
+| total_power (mW) | 90.8 | | | at most 100, tt only | search |
 | pout spread (dB) | **6.88** | | | at most 4 | search, three corners |
 | sh_settling (ns) | 16.3 | 20.0 | 24.6 | at most 25 | sample |
 | cmp_decision (ns) | 0.83 to 0.97 | 1.21 to 1.31 | 0.55 to 0.68 | at most 25 | compare |
@@ -53,8 +53,8 @@ calibrated code.
 | pick_interior, pick_top (dB) | 0.000 | 0.000 | 0.000 | at most 0.3 | pick |
 | pick_flat (kept code) | 0 | 0 | 0 | at most 0 | pick |
 | core_pout (dBm) | 14.07 | 10.17 | 16.77 | at least 10 | core, signoff/pa_core.toml |
-| stretch: pout (dBm) | 13.69 | | | at least 12 | search |
-| stretch: drain_efficiency (%) | 36.7 | | | at least 35 | search |
+| stretch: pout (dBm) | 13.68 | | | at least 12 | search |
+| stretch: drain_efficiency (%) | 36.6 | | | at least 35 | search |
 
 Mismatch rows, ten fixed-seed samples at tt unless stated:
 
@@ -67,7 +67,7 @@ Mismatch rows, ten fixed-seed samples at tt unless stated:
 Bold figures miss their limit and stand in signoff/pending with the model,
 logic and flow rows and two planted faults, which are not built yet. The
 search bench also prints, at tt, ss_hot and ff_cold: the calibration gain
-(0.002, 0.015 and 0.006 dB), the cascode gate's ripple (58, 40 and 82 mV
+(0.002, 0.015 and 0.005 dB), the cascode gate's ripple (58, 40 and 82 mV
 peak to peak) and its mean while the stack conducts (1.783, 1.608 and
 1.955 V), the cascode's Vds against its Vgs - Vth at its current peak
 (0.13 against 0.81 V, 0.41 against 0.63 V, 0.16 against 0.99 V, so it stays
@@ -130,7 +130,7 @@ slots after it were still rising.
 ## Spread of calibrated power
 
 The spread across corners was estimated at 5.5 to 6 dB before design. It
-is 6.88 dB (9.65 dBm at ss_hot to 16.53 dBm at ff_cold, extracted core).
+is 6.88 dB (9.64 dBm at ss_hot to 16.53 dBm at ff_cold, extracted core).
 From single-code runs of the power chain, ff_cold against ss_hot: the drain
 rail gives 1.45 dB, the output network's efficiency (81% against 58%,
 almost all of it the coil's met5 through the kit's resistor corner and
