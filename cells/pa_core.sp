@@ -19,7 +19,8 @@ xrdmp dmp vss sky130_fd_pr__res_generic_po w=48 l=1
 * loads the taper and shortens the on-time at ss_hot, which costs more
 * than its faster edges gain.
 xmdn gate in vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-* Wp 540u: 2.7 times Wn, so the on-time stays near 50% at tt and 48% at ss_hot
+* Wp 540u: 2.7 times Wn, so the gate is above vdd/2 for 51% of the period at tt
+* and 48% at ss_hot (above 0.5 V: 58% and 55%)
 xmdp gate in vdrv vdd sky130_fd_pr__pfet_01v8 w=540 l=0.15 nf=108 ad=78.3 as=79.75 pd=571.3 ps=581.9
 
 * SWITCH

@@ -12,7 +12,7 @@ xmn out gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * switch off. Near their own trip points they would draw current through
 * the shared supply lead and close a second loop around this stage. With RF
 * the offset makes up for the taper's slower rising edge, and the switch
-* gate's on-time stays within 48 to 52% at every corner.
+* gate stays above vdd/2 for 47 to 52% of the period at every corner.
 xmp out gate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 * Rf 23k high-po: with RF on, the gate's mean settles within 54 ns of the supply
 xrf out gate vss sky130_fd_pr__res_high_po w=0.69 l=48
