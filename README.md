@@ -183,8 +183,8 @@ run). The core bench of signoff/pa_core.toml runs on Magic's own netlist.
 
 CI runs `.ci/run`: it installs the Python packages, builds the logic
 library and the layout, runs `make test` and prints signoff/pending.
-On a clean clone on 8 cores it took 20.7 minutes (94 CPU-minutes), of
-which pytest (253 tests) took 3.7 minutes and `signoff run
+On a clean clone on 8 cores it took 23.4 minutes (107 CPU-minutes), of
+which pytest (254 tests) took 4.4 minutes and `signoff run
 signoff/classe_pa.toml` most of the rest: the whole search takes about
 4 CPU-minutes a corner and a sample, the pick bench about 3. The figures
 above are those of that run (SIGNOFF OPEN on classe_pa, every failing item
