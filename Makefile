@@ -4,9 +4,9 @@ CROSSING_BENCHES := loop startup compare sample pick search
 CROSSING_CORNERS := ss_cold_low,ff_hot_low,ff_passives_high,ss_passives_low
 PYTHON ?= python3
 
-.PHONY: all logic layout sim sweep tables test crossings clean
+.PHONY: all logic layout flow model model-fit sim sweep tables test crossings calmap records clean
 
-all: logic layout
+all: logic layout flow model
 
 # LOGIC
 logic: build/cal_fsm/cal_fsm_wrap.so
@@ -20,6 +20,20 @@ build/cal_fsm/cal_fsm_wrap.so: rtl/cal_fsm.sv rtl/cal_fsm_wrap.sv
 	cd build/cal_fsm && ngspice vlnggen -- --x-initial-edge cal_fsm_wrap.v ../../rtl/cal_fsm.sv
 # vlnggen exits with status 0 when Verilator or the link fails.
 	test -f $@
+
+# FLOW
+# The kit's OpenROAD flow on cal_fsm, into build/flow; about 1 CPU-minute on 2 cores.
+flow: build/flow/results/sky130hd/cal_fsm/base/6_final.odb
+
+build/flow/results/sky130hd/cal_fsm/base/6_final.odb: rtl/cal_fsm.sv flow/config.mk flow/cal_fsm.sdc flow/run.sh
+	flow/run.sh
+
+# MODEL
+model: build/model/classe_pa.osdi
+
+build/model/classe_pa.osdi: models/classe_pa.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT
 layout: build/layout/pa_core.gds build/merged/pa_core.spice
@@ -41,6 +55,10 @@ sim: all
 sweep: layout
 	@echo "make sweep: every code at tt, ss_hot and ff_cold with the extracted core, about 10 CPU-minutes on 3 workers"
 	$(PYTHON) sizing/sweep.py
+
+# The model's free constants, fitted across the corner runs of make sweep; writes sizing/model_fit.json.
+model-fit: layout
+	$(PYTHON) sizing/model_fit.py
 
 tables:
 	$(PYTHON) sizing/tables.py

@@ -368,3 +368,27 @@ Detection path within a code window
   given a sentinel first; in let, '>' is an output redirection, so 'gt' is
   used; the pick bench selects its table with a source and alter, because
   a comparison in a B-source parameter gives 0.
+
+Model's load-power law without the load's reactance
+----------------------------------------------------
+
+The first law of the Verilog-A model took the fundamental as
+k vpa^2 / R, less a stack term in Ron / R and the turn-on loss, with R
+from the output network's input impedance and k fitted once across tt,
+ss_hot and ff_cold (``make model-fit``, against the code sweeps of the
+extracted core). With k held at the finite-Q Class-E value the fit missed
+by 0.5 to 1.6 dB; with k free it still missed by 0.4 dB at tt and -0.5 dB
+at ff_cold, with the stack coefficient at the end of its range.
+
+Cause: the network's excess reactance moves with the MIM corner, from
+0.49 R at ff_cold to 0.89 R at ss_hot (C2 is MIM), and the fundamental
+that a supply-limited drain swing delivers into R + jX falls as
+R / (R^2 + X^2). A law in R alone put that corner term into k and into
+the stack coefficient.
+
+Fix: the fundamental is k vpa^2 R / (R^2 + X^2) with R and X from the
+network bench at the corner, and the turn-on voltage is
+vpa (a_on - b_on X / R)(1 - C_opt / C_d), fitted to the code sweeps'
+turn-on voltages. The fit's worst error over the 48 sweep points is
+0.20 dB, and k comes out at 0.96, near the 1.08 that the finite-Q
+Class-E design gives for this form.

@@ -1,0 +1,29 @@
+model block: core-rail current and the switch gate's drive
+* Input stage, taper and core from a 0 dBm, 50 ohm source, with the core rail's decoupling. The
+* drain is held near vpa through 20 ohm, so the switch carries a current of the order of its
+* peak while the driver sees its real gate.
+vdds vdd_src 0 {vdd}
+ldd vdd_src vdd_l 1n
+rdd vdd_l vdd 0.2
+vpas vpa 0 {vpa}
+rdrain vpa drain 20
+vlow low 0 0
+vrf rf_src 0 sin(0 0.632 2.44g)
+rrf rf_src rf_in 50
+xin rf_in in_out vdd 0 pa_input
+xtaper in_out taper_out vdd 0 pa_taper
+xcore taper_out drain low low low low vdd 0 gate mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
+xdecap vdd 0 pa_decap
+.control
+* 30 ns from the operating point, then 24 RF periods
+let from = 30n
+let to = from + 24/2.44e9
+tran 2p $&to 0 2p
+meas tran idd avg i(vdds) from=$&from to=$&to
+let idd_ma = -1000*idd
+let above = v(gate) gt 0.5*v(vdd)
+meas tran gate_on_fraction avg above from=$&from to=$&to
+meas tran gate_high_v max v(gate) from=$&from to=$&to
+print idd_ma gate_on_fraction gate_high_v
+.endc
+.end
