@@ -70,6 +70,17 @@ crossings: all
 	$(PYTHON) sizing/crossings.py build/crossings/spec $(CROSSING_CORNERS) "signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)" > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
 
+# The model's calibration over the supply and temperature grid at tt, one folder a point under
+# build/calmap; about 10 CPU-minutes on 3 workers. The plots need matplotlib in PYTHON.
+calmap: all
+	$(PYTHON) sizing/calmap.py
+
+# The supply modulation on the model and the drain and gate waveforms on transistors at tt; about
+# 1 CPU-minute.
+records: calmap
+	$(PYTHON) sizing/records.py
+	$(PYTHON) sizing/waveforms.py
+
 test: all
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run $$config || exit 1; done

@@ -7,7 +7,8 @@ the reason for none, the test or run that covers it, and its status. Cases
 C1 and C2 came from a second reading of the plan and the specification.
 DR11 to DR22 came from a reading of the first cut's netlists, waveforms and
 measurement code, DR23 to DR27 from a reading of the revised plan, and
-DR28 to DR30 from a transistor-level trial of its fixes. Figures are from
+DR28 to DR30 from a transistor-level trial of its fixes, and DR31 from a
+reading of the model bench's results. Figures are from
 schematic runs unless a row says otherwise.
 
 .. list-table::
@@ -58,9 +59,11 @@ schematic runs unless a row says otherwise.
        carry equal loads.
      - compare bench prints threshold_mv at six common modes at every
        corner and over 10 mismatch samples (cmp_threshold_mismatch); pick
-       bench flat table (pick_flat); the logic and model bench cases are not
-       built yet
-     - partly covered; the threshold stays at 4.5 to 8.3 mV over the samples
+       bench flat table (pick_flat); the logic bench's tables with steps
+       inside a threshold of -6 mV, whose walk the machine follows exactly
+       (logic_bench); the model bench's flat peak with each sample's own
+       comparator (model_cal_error)
+     - covered; the threshold stays at 4.5 to 8.3 mV over the samples
    * - DR5
      - The spread of calibrated power has a floor above 4 dB from the
        drain rail and the coil's metal loss.
@@ -97,10 +100,13 @@ schematic runs unless a row says otherwise.
      - A model bench that ran the whole search in each mismatch sample
        needs hours of CPU.
      - major
-     - The model bench is not built yet. The search bench's CPU time and
-       CI's duration are recorded in the README.
-     - README
-     - open, listed
+     - The model bench runs the transistor search only in its three plain
+       corner runs (about 4 CPU-minutes each). A sample runs the block
+       benches, the compare and sample benches at its seed and two model
+       searches, about 1.5 CPU-minutes. The fault that moves a model
+       figure aims at model_agreement.
+     - CI's duration in the README
+     - taken
    * - DR10
      - Slot and final windows of different lengths give cal_error of
        either sign, and a final window at done carries the RFC's settling.
@@ -305,3 +311,16 @@ schematic runs unless a row says otherwise.
      - Kept.
      - search bench figures of DR13, DR14 and DR17
      - taken
+   * - DR31
+     - With the optimum below the bank, the bank spans only 0.31 dB of
+       load power at tt (0.26 dB on the model), so cal_error,
+       cal_error_mismatch and model_cal_error stay under 0.5 dB whatever
+       code the loop keeps: a comparator stuck high keeps code 15 and
+       still passes.
+     - major
+     - No fix within the topology (DR11, DR28). The loop's choice is held
+       by the pick bench's tables, whose best and worst codes lie 1 dB
+       apart, at every corner and over 10 samples; the model bench adds a
+       flat peak inside the bank in each sample.
+     - pick bench; model bench
+     - open, listed under bank_interior_maximum

@@ -33,7 +33,7 @@ module classe_pa_model(b0, b1, b2, b3, det, vpa, vdd, vss, pload);
     parameter real det_1 = 0.6;
     parameter real det_2 = 0;
     parameter real det_3 = 0;
-    parameter real det_tau = 1e-9 from (0:inf);       // stage and detector settling
+    parameter real det_tau = 1e-9 from (0:inf);       // about the detector filter's two poles, 0.42 and 0.36 ns
     parameter real det_r = 220 from (0:inf);          // detector's output resistance
 
     // Fitted once across the corner runs
@@ -83,6 +83,7 @@ module classe_pa_model(b0, b1, b2, b3, det, vpa, vdd, vss, pload);
         I(vdd, vss) <+ idd_ref * v_dd / vdd_ref;
 
         // Detector reading of the load's peak amplitude, settling through one pole
+        // The 1 mV floor keeps the square root's slope finite at zero power, where the supply ramp starts.
         amplitude = sqrt(2 * r_load * p_load + 1e-6);
         reading = det_0 + amplitude * (det_1 + amplitude * (det_2 + amplitude * det_3));
         I(x, vss) <+ (V(x, vss) - reading) / det_r + det_tau / det_r * ddt(V(x, vss));

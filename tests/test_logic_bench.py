@@ -104,7 +104,11 @@ def test_patched_copy_fails(tmp_path):
 
 def test_reset_counts_an_unknown_output(tmp_path):
     # done left out of reset stays unknown at every sample point
-    result = drive(ROOT, tmp_path / "run", "--rtl", str(CASES / "logic_fsm_done_unreset.sv"))
+    copy = project_copy(tmp_path)
+    patched = subprocess.run(["patch", "-p1", "-i", str(CASES / "logic_done_unreset.patch")], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    result = drive(copy, tmp_path / "run")
     assert result.returncode == 0, result.stderr
     samples = SAMPLE_LINE.findall(result.stdout)
     assert len(samples) == 1 and int(samples[0]) > 100, result.stdout

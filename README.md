@@ -52,6 +52,7 @@ calibrated code.
 | input_stability (deg) | 87.7 | 79.9 | 101.7 | at least 60 | loop |
 | pick_interior, pick_top (dB) | 0.000 | 0.000 | 0.000 | at most 0.3 | pick |
 | pick_flat (kept code) | 0 | 0 | 0 | at most 0 | pick |
+| model_agreement (dB) | 0.078 | 0.272 | 0.232 | at most 0.5 | model |
 | core_pout (dBm) | 14.07 | 10.17 | 16.77 | at least 10 | core, signoff/pa_core.toml |
 | stretch: pout (dBm) | 13.68 | | | at least 12 | search |
 | stretch: drain_efficiency (%) | 36.6 | | | at least 35 | search |
@@ -63,9 +64,22 @@ Mismatch rows, ten fixed-seed samples at tt unless stated:
 | cmp_threshold_mismatch | lowest 4.50 mV over the samples and six common modes | above 0 | compare |
 | pick_interior_mismatch | code 10 kept in every sample, deficit under 0.0001 dB | at most 0.3 dB | pick |
 | cal_error_mismatch, four samples | worst -0.0014 dB, code 0 kept in every sample | at most 0.5 dB | search |
+| model_cal_error | worst 0.044 dB (flat peak in the bank), 0.000 on the corner's own model | at most 0.5 dB | model |
 
-Bold figures miss their limit and stand in signoff/pending with the model,
-logic and flow rows and two planted faults, which are not built yet. The
+Rows at one corner, which no process corner reaches:
+
+| row | result | limit | bench |
+|---|---|---|---|
+| logic_bench | 0 failures over 16 tables | 0 | logic (Icarus) |
+| logic_reset | 0 unknown output bits over 1247 sample points | 0 | logic (Icarus) |
+| flow_routed | 0 violations | 0 | flow |
+| setup and hold slack, slow | 0.157 and 0.363 ns | at least 0 | flow |
+| setup and hold slack, fast | 1.683 and 0.198 ns | at least 0 | flow |
+
+Bold figures miss their limit and stand in signoff/pending. The model
+figures compare the Verilog-A model's calibrated load power with the
+transistors' in the same run; doc/datasheet.md gives the model's
+equations, its parameters at each corner and the datasheet's curves. The
 search bench also prints, at tt, ss_hot and ff_cold: the calibration gain
 (0.002, 0.015 and 0.005 dB), the cascode gate's ripple (58, 40 and 82 mV
 peak to peak) and its mean while the stack conducts (1.783, 1.608 and
@@ -157,18 +171,23 @@ doc/failures.rst.
 ## Building and testing
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, with ngspice 45, Verilator, Magic, netgen, KLayout and the sky130A
-kit under $PDK_ROOT. signoff's last line is its verdict, and only SIGNOFF
-PASS is signed off. Python packages come from PyPI: numpy, pytest and
-gdstk, and matplotlib for `make sweep`.
+machine, with ngspice 45, Verilator, Icarus Verilog, OpenVAF, Magic,
+netgen, KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts under
+$FLOW_HOME, and the sky130A kit under $PDK_ROOT. signoff's last line is its
+verdict, and only SIGNOFF PASS is signed off. Python packages come from
+PyPI: numpy, pytest and gdstk, and matplotlib for the plots of `make
+sweep`, `make calmap` and `make records`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic library, draws pa_core (build/layout/pa_core.gds) and writes the merged extraction that the whole-circuit runs take |
+| `make` | builds the logic library, draws pa_core (build/layout/pa_core.gds) and writes the merged extraction that the whole-circuit runs take, takes cal_fsm through the kit's OpenROAD flow (build/flow) and compiles the Verilog-A model (build/model/classe_pa.osdi) |
 | `make sim` | the whole-circuit search at tt, printing its figures, about 4 CPU-minutes |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ |
 | `make sweep` | load power, drain efficiency, H2, H3, peak drain voltage and drain voltage at switch turn-on against every code at tt, ss_hot and ff_cold, codes forced (doc/sweep_*.csv, doc/sweep.png), and code 0's drain capacitance at tt by charge over the off-interval |
 | `make crossings` | each block's shortest bench at four crossings of the ranges, outside CI (doc/crossings.rst) |
+| `make model-fit` | fits the model's six free constants across the block benches and code sweeps of tt, ss_hot and ff_cold (sizing/model_fit.json) |
+| `make calmap` | the model's calibration over vdd 1.62 to 1.98 V, vpa 1.1 to 1.3 V and -40 to 125 C (doc/calmap.csv, doc/calmap.png) |
+| `make records` | also the stage's supply-modulation curve on the model (doc/supply_modulation.csv and .png) and the drain and gate waveforms at the calibrated code (doc/waveforms.png) |
 | `make tables` | regenerates the gm/ID, inverter delay and Ron·Cout tables in sizing/tables/ |
 
 pa_core's layout (doc/pa_core_layout.png, 151,550 um2) is clean in Magic
@@ -197,11 +216,12 @@ is one; pa_core is its extracted layout in each of them.
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; classe_pa is the top level |
-| models/coil.sp | the nine-element spiral model of L2 |
+| models/ | the nine-element spiral model of L2 (coil.sp) and the Verilog-A model of the stage and detector (classe_pa.va) |
 | rtl/ | cal_fsm.sv and its wrapper for d_cosim |
-| benches/ | ngspice decks of the sign-off benches and the search bench's measurement |
+| benches/ | ngspice decks of the sign-off benches and the search bench's measurement; the model bench with its block decks (model.py, model/); the logic's self-checking bench and reset test (logic.py, logic/) |
+| flow/ | the OpenROAD flow's configuration, constraints, run script and timing read-out for cal_fsm |
 | layout/ | the gdstk script that draws pa_core, its picture and the finger merge of its extraction |
-| sizing/ | device tables, the Class-E routine, the code sweep and the crossings table |
+| sizing/ | device tables, the Class-E routine, the code sweep, the crossings table, the model's fit, the calibration map and the datasheet's records |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design failures, the sweep's results, the crossings and the layout picture |
+| doc/ | datasheet, design review, design failures, the sweep's results, the crossings, the model's records and the plots |
 | tests/ | pytest; tests/cases holds inputs written for the tests |
