@@ -259,15 +259,32 @@ def search_figures(vectors):
 
 # TRANSISTORS
 
+def transistor_final(vectors):
+    """The transistors' kept code and calibrated load power from the search's final window. The
+    slots are the search bench's to judge; this bench compares the calibrated power alone."""
+    for name in ("time", "vout", "clk", "rst_n", "done", "b0", "b1", "b2", "b3", "vddv"):
+        if name not in vectors:
+            raise ModelError(f"the transistors' search wrote no vector {name}")
+    try:
+        release = search_post.reset_release(vectors)
+        done = search_post.rising_edges(vectors, "done")
+        done = done[done > release]
+        if not done.size:
+            raise ModelError("done never rises in the transistors' search")
+        start = done[0] + FINAL_DELAY
+        what = f"the transistors' final window after done rises at {search_post.ns(done[0])}"
+        search_post.check_inside_run(vectors, start, start + WINDOW, what)
+        code = search_post.applied_code(vectors, start, start + WINDOW, what)
+        pout = search_post.dbm(search_post.load_power(vectors, start))
+    except search_post.MeasurementError as error:
+        raise ModelError(str(error)) from None
+    return {"cal_code": code, "pout_dbm": pout}
+
+
 def transistor_search(folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     simulate(folder, "search", compose(ROOT / "benches" / "search.sp", header, netlist))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "search_post.py"), str(folder / "search.raw")],
-                          capture_output=True, text=True)
-    (folder / "search_post.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise ModelError(f"search_post failed on the transistors' search: {done.stderr.strip()}")
-    return {key: float(value) for key, value in FIGURE.findall(done.stdout)}
+    return transistor_final(rawfile.read(folder / "search.raw"))
 
 
 # DETECTION PATH OFFSETS
@@ -326,10 +343,7 @@ def main():
         say("cal_error_db", max(model["cal_error_db"], flat["cal_error_db"]))
         return
     transistors = transistor_search(folder / "search", header, netlist)
-    for name in ("cal_code", "pout_dbm", "best_slot_dbm"):
-        if name not in transistors:
-            raise ModelError(f"the transistors' search printed no {name}")
-    say("transistor_cal_code", int(transistors["cal_code"]))
+    say("transistor_cal_code", transistors["cal_code"])
     say("transistor_pout_dbm", transistors["pout_dbm"])
     say("pout_difference_db", model["pout_dbm"] - transistors["pout_dbm"])
     say("pout_error_db", abs(model["pout_dbm"] - transistors["pout_dbm"]))

@@ -205,3 +205,37 @@ def test_shifted_header_raises_the_temperature():
     assert ".temp 52" in model.shifted_header(".option seed=1\n.temp 27\n", 25)
     with pytest.raises(model.ModelError, match="not once"):
         model.shifted_header(".option seed=1\n", 25)
+
+
+# TRANSISTORS' FINAL WINDOW
+
+def transistor_vectors(amplitude, kept):
+    vectors = search_vectors({code: 0.0 for code in range(16)}, kept)
+    fine = np.arange(0, 520e-9, 0.005e-9)
+    vectors = {name: np.interp(fine, vectors["time"], values) for name, values in vectors.items() if name != "time"}
+    vectors["time"] = fine
+    vectors["vout"] = amplitude * np.sin(2 * np.pi * model.FREQUENCY * fine)
+    return vectors
+
+
+def test_transistor_final_reads_the_kept_code_and_its_power():
+    found = model.transistor_final(transistor_vectors(1.5, kept=9))
+    assert found["cal_code"] == 9
+    # 1.5 V peak into 50 ohm: 22.5 mW, 13.522 dBm
+    assert found["pout_dbm"] == pytest.approx(13.522, abs=0.002)
+    # twice the amplitude is 6 dB more
+    assert model.transistor_final(transistor_vectors(3.0, kept=9))["pout_dbm"] == pytest.approx(19.543, abs=0.002)
+
+
+def test_transistor_final_refuses_a_search_that_never_ends():
+    vectors = transistor_vectors(1.5, kept=0)
+    vectors["done"][:] = 0
+    with pytest.raises(model.ModelError, match="done never rises"):
+        model.transistor_final(vectors)
+
+
+def test_transistor_final_refuses_a_missing_vector():
+    vectors = transistor_vectors(1.5, kept=0)
+    del vectors["vout"]
+    with pytest.raises(model.ModelError, match="no vector vout"):
+        model.transistor_final(vectors)

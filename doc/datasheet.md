@@ -131,10 +131,21 @@ The model's calibration over the supply and temperature grid
 (`make calmap`, sizing/calmap.py, model with block benches at each point,
 typical process; table in doc/calmap.csv).
 
+At typical process the model keeps code 0 at all 27 points of the grid,
+with a calibration gain of 0.000 dB, and its calibrated load power runs
+from 11.2 dBm (1.62 V, 1.1 V, 125 C) to 15.2 dBm (1.98 V, 1.3 V, -40 C);
+13.6 dBm at the nominal point. The process corners are not part of this
+map; ss_hot's 9.64 dBm comes from the transistors.
+
 ![calibration map](calmap.png)
 
 The stage's supply-modulation curve on the model at tt (`make records`,
 sizing/records.py; doc/supply_modulation.csv).
+
+Load power rises from 12.93 dBm at 1.1 V to 14.38 dBm at 1.3 V and the
+drain-rail current from 47.7 to 56.4 mA, with the model's drain
+efficiency flat at 37.4%, because each of its loss terms scales with
+vpa squared.
 
 ![load power and drain current against vpa](supply_modulation.png)
 
@@ -201,8 +212,8 @@ In a mismatch sample the model bench runs the compare and sample benches
 at the seed, the block benches at the seed, and two model searches: the
 corner's own model, and a flat peak with C_opt at code 8, whose codes lie
 within 0.07 dB of the peak. Over the ten samples the comparator's
-threshold ran from 4.50 to 7.51 mV, four of the ten below its value
-without mismatch, and the S/H pedestal from 1.49 to 1.63 mV; the flat peak
+threshold ran from 4.50 to 7.51 mV, seven of the ten below the 6.67 mV
+that it has without mismatch (negative offsets), and the S/H pedestal from 1.49 to 1.63 mV; the flat peak
 kept code 0, 0.044 dB below code 8, in every sample. The whole bank spans
 0.26 dB of load power on the model at tt and 0.31 dB on the transistors,
 so model_cal_error cannot reach its limit at tt whatever the loop keeps;
