@@ -213,6 +213,18 @@ def model_search(folder, header, netlist, card):
     return search_figures(vectors)
 
 
+def final_window(vectors, release, search):
+    """done's first rise after rst_n's release, the final window's start and the code held through it."""
+    done = search_post.rising_edges(vectors, "done")
+    done = done[done > release]
+    if not done.size:
+        raise ModelError(f"done never rises in {search}")
+    start = done[0] + FINAL_DELAY
+    what = f"the final window of {search} after done rises at {search_post.ns(done[0])}"
+    search_post.check_inside_run(vectors, start, start + WINDOW, what)
+    return done[0], start, search_post.applied_code(vectors, start, start + WINDOW, what)
+
+
 def window_dbm(vectors, start, stop):
     time, values = search_post.window(vectors, "pload", start, stop)
     return 10 * math.log10(search_post.mean(time, 10 ** (values / 10)))
@@ -240,16 +252,9 @@ def search_figures(vectors):
             if code in slots:
                 raise ModelError(f"code {code} is applied a second time, in {what}")
             slots[code] = window_dbm(vectors, start, start + WINDOW)
-        done = search_post.rising_edges(vectors, "done")
-        done = done[done > release]
-        if not done.size:
-            raise ModelError("done never rises in the model search")
-        start = done[0] + FINAL_DELAY
-        what = f"the model's final window after done rises at {search_post.ns(done[0])}"
-        search_post.check_inside_run(vectors, start, start + WINDOW, what)
-        kept = search_post.applied_code(vectors, start, start + WINDOW, what)
+        done, start, kept = final_window(vectors, release, "the model search")
         pout = window_dbm(vectors, start, start + WINDOW)
-        cycles = int(np.count_nonzero((clock > release) & (clock <= done[0])))
+        cycles = int(np.count_nonzero((clock > release) & (clock <= done)))
     except search_post.MeasurementError as error:
         raise ModelError(str(error)) from None
     best = max(slots, key=slots.get)
@@ -266,15 +271,7 @@ def transistor_final(vectors):
         if name not in vectors:
             raise ModelError(f"the transistors' search wrote no vector {name}")
     try:
-        release = search_post.reset_release(vectors)
-        done = search_post.rising_edges(vectors, "done")
-        done = done[done > release]
-        if not done.size:
-            raise ModelError("done never rises in the transistors' search")
-        start = done[0] + FINAL_DELAY
-        what = f"the transistors' final window after done rises at {search_post.ns(done[0])}"
-        search_post.check_inside_run(vectors, start, start + WINDOW, what)
-        code = search_post.applied_code(vectors, start, start + WINDOW, what)
+        _, start, code = final_window(vectors, search_post.reset_release(vectors), "the transistors' search")
         pout = search_post.dbm(search_post.load_power(vectors, start))
     except search_post.MeasurementError as error:
         raise ModelError(str(error)) from None

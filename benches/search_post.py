@@ -18,7 +18,7 @@ SEARCH_CODES = 15
 POINTS_PER_PERIOD = 200
 # The two halves of a slot that has settled agree within this
 HALVES_AGREE_DB = 0.01
-# Code that the search keeps at tt: signoff sim signoff/classe_pa.toml search --corner tt, schematic
+# Code that the search keeps at tt in signoff run signoff/classe_pa.toml, with pa_core extracted
 TT_KEPT_CODE = 0
 # The thin switch conducts above this gate voltage
 SWITCH_THRESHOLD = 0.5

@@ -764,20 +764,27 @@ def build_buffers(lay, switches, drop):
 
 
 # BIAS RESISTORS
-def build_bias(lay, bank, top):
-    y0 = top + BLOCK_GAP + BIAS_STACK
-    x = BIAS_DRAIN_X
+def resistor_rows(lay, bank, y0, lengths, labelled):
+    """One high_po resistor a bit, from a common head at BIAS_DRAIN_X to the bit's joiner on met3;
+    returns each resistor's head."""
     lefts = []
     for bit in range(4):
         y = y0 + bit * BIAS_PITCH
-        left, right = high_resistor(lay, x, y, BIAS_RES_LENGTH[bit])
+        left, right = high_resistor(lay, BIAS_DRAIN_X, y, lengths[bit])
         lefts.append(left)
         jx = bank["joiners"][bit]
         line = lay.rect(MET2, min(right[0], jx[0]), right[1], max(right[2], jx[1]), right[3])
         lay.cuts(VIA1, right, VIA1_END, VIA1_END)
         lay.cuts(VIA2, (jx[0], line[1], jx[1], line[3]), VIA2_ENC, VIA2_ENC)
         joiner = lay.rect(MET3, jx[0], bank["bus_floor"], jx[1], line[3])
-        lay.label(MET3, "n%d" % bit, (joiner[0] + joiner[2]) / 2, (line[1] + line[3]) / 2)
+        if labelled:
+            lay.label(MET3, "n%d" % bit, (joiner[0] + joiner[2]) / 2, (line[1] + line[3]) / 2)
+    return lefts
+
+
+def build_bias(lay, bank, top):
+    y0 = top + BLOCK_GAP + BIAS_STACK
+    lefts = resistor_rows(lay, bank, y0, BIAS_RES_LENGTH, labelled=True)
     # drain heads joined and stacked up to the strap
     bar = lay.rect(MET1, lefts[0][0], y0 - BIAS_STACK, lefts[0][0] + DRAIN_BAR_WIDTH, lefts[-1][3])
     landing = (bar[0] - VIA4_LANDING + DRAIN_BAR_WIDTH, y0 - BIAS_STACK, bar[0] + DRAIN_BAR_WIDTH, y0 - BIAS_STACK + VIA4_LANDING)
@@ -787,17 +794,7 @@ def build_bias(lay, bank, top):
 
 def build_divider(lay, bank, switches, bottom):
     """Resistors from each switched node to vss, in rows above the bias resistors."""
-    y0 = bottom + BIAS_PITCH
-    lefts = []
-    for bit in range(4):
-        y = y0 + bit * BIAS_PITCH
-        left, right = high_resistor(lay, BIAS_DRAIN_X, y, DIVIDER_RES_LENGTH[bit])
-        lefts.append(left)
-        jx = bank["joiners"][bit]
-        line = lay.rect(MET2, min(right[0], jx[0]), right[1], max(right[2], jx[1]), right[3])
-        lay.cuts(VIA1, right, VIA1_END, VIA1_END)
-        lay.cuts(VIA2, (jx[0], line[1], jx[1], line[3]), VIA2_ENC, VIA2_ENC)
-        lay.rect(MET3, jx[0], bank["bus_floor"], jx[1], line[3])
+    lefts = resistor_rows(lay, bank, bottom + BIAS_PITCH, DIVIDER_RES_LENGTH, labelled=False)
     # vss heads joined, then over the bias rows down to the top bank switch's ring
     bar = lay.rect(MET1, lefts[0][0], lefts[0][1], lefts[0][0] + DRAIN_BAR_WIDTH, lefts[-1][3] + BIAS_STACK)
     ring = switches[-1].ring

@@ -201,15 +201,20 @@ extraction with each transistor's parallel fingers merged
 run). The core bench of signoff/pa_core.toml runs on Magic's own netlist.
 
 CI runs `.ci/run`: it installs the Python packages, builds the logic
-library and the layout, runs `make test` and prints signoff/pending.
-On a clean clone on 8 cores it took 23.4 minutes (107 CPU-minutes), of
-which pytest (254 tests) took 4.4 minutes and `signoff run
-signoff/classe_pa.toml` most of the rest: the whole search takes about
-4 CPU-minutes a corner and a sample, the pick bench about 3. The figures
-above are those of that run (SIGNOFF OPEN on classe_pa, every failing item
-listed in signoff/pending; SIGNOFF PASS on pa_core). The sign-off command
-labels the whole-circuit rows "schematic" because every block but pa_core
-is one; pa_core is its extracted layout in each of them.
+library, the layout, the OpenROAD flow and the Verilog-A model, runs `make
+test` and prints signoff/pending. On a clean clone on 8 cores it took
+29.6 minutes, of which pytest (377 tests) took 4.0 minutes,
+`signoff run signoff/classe_pa.toml` 22.4 (its rows 14.8 and its three
+faults 7.5), signoff/pa_core.toml 2.2 and the builds the rest; the
+OpenROAD flow alone takes about 1 minute on 2 cores. The whole search takes
+about 4 CPU-minutes a corner and a sample and the pick bench about 3; the
+model bench took 3.5 to 5.2 minutes of wall time a corner, most of it the
+transistors' search, and 1.5 to 2.0 minutes a mismatch sample, against
+the plan's 7 and 2. The figures above are those of that run (SIGNOFF OPEN
+on classe_pa, every failing item listed in signoff/pending; SIGNOFF PASS
+on pa_core). The sign-off command labels the whole-circuit rows
+"schematic" because every block but pa_core is one; pa_core is its
+extracted layout in each of them.
 
 ## Layout of the repository
 
