@@ -103,7 +103,7 @@ schematic runs unless a row says otherwise.
      - The model bench runs the transistor search only in its three plain
        corner runs (about 4 CPU-minutes each). A sample runs the block
        benches, the compare and sample benches at its seed and two model
-       searches, about 1.5 CPU-minutes. The fault that moves a model
+       searches, 1.5 to 2 minutes of wall time a sample in CI. The fault that moves a model
        figure aims at model_agreement.
      - CI's duration in the README
      - taken
@@ -313,14 +313,14 @@ schematic runs unless a row says otherwise.
      - taken
    * - DR31
      - With the optimum below the bank, the bank spans only 0.31 dB of
-       load power at tt (0.26 dB on the model), so cal_error,
+       load power at tt (0.14 dB on the model), so cal_error,
        cal_error_mismatch and model_cal_error stay under 0.5 dB whatever
        code the loop keeps: a comparator stuck high keeps code 15 and
        still passes.
      - major
      - No fix within the topology (DR11, DR28). The loop's choice is held
-       by the pick bench's tables, whose best and worst codes lie 1 dB
-       apart, at every corner and over 10 samples; the model bench adds a
+       by the pick bench's tables, whose best and worst codes lie 1.15
+       and 1.3 dB apart, at every corner and over 10 samples; the model bench adds a
        flat peak inside the bank in each sample.
      - pick bench; model bench
      - open, listed under bank_interior_maximum

@@ -202,22 +202,29 @@ b_on 1.54, b_cond 0.328. The fit's worst error over the 48 sweep points
 is 0.20 dB. k_p lies near the 1.08 of the finite-Q Class-E design for
 this form.
 
+The fit trades the code slope against the corners' levels: across the
+bank the model's load power falls by 0.14 dB at tt, 0.24 at ss_hot and
+0.11 at ff_cold, against 0.31, 0.54 and 0.21 dB on the transistors
+(`make sweep`). The calibrated code is 0 on both at every corner, so the
+agreement row compares code 0.
+
 The model assumes that the switch gate reaches its high level every
-cycle; the drive bench prints the gate's high level and on-fraction
-beside the model's figures. A slip that starves the final driver
+cycle; the model bench prints the gate's high level and on-fraction from
+the drive bench beside its figures. A slip that starves the final driver
 (the planted fault feed_resistor_narrow) leaves the model at 13.61 dBm
 while the transistors fall to 10.06 dBm at tt, and model_agreement fails.
 
 In a mismatch sample the model bench runs the compare and sample benches
 at the seed, the block benches at the seed, and two model searches: the
 corner's own model, and a flat peak with C_opt at code 8, whose codes lie
-within 0.07 dB of the peak. Over the ten samples the comparator's
+within 0.05 dB of the peak. Over the ten samples the comparator's
 threshold ran from 4.50 to 7.51 mV, seven of the ten below the 6.67 mV
 that it has without mismatch (negative offsets), and the S/H pedestal from 1.49 to 1.63 mV; the flat peak
 kept code 0, 0.044 dB below code 8, in every sample. The whole bank spans
-0.26 dB of load power on the model at tt and 0.31 dB on the transistors,
+0.14 dB of load power on the model at tt and 0.31 dB on the transistors,
 so model_cal_error cannot reach its limit at tt whatever the loop keeps;
-the pick bench's tables, with 1 dB between their best and worst codes,
+the pick bench's tables, with 1.15 and 1.3 dB between their best and
+worst codes,
 are what test the loop's choice.
 
 ## Spread of calibrated power
