@@ -203,14 +203,14 @@ run). The core bench of signoff/pa_core.toml runs on Magic's own netlist.
 CI runs `.ci/run`: it installs the Python packages, builds the logic
 library, the layout, the OpenROAD flow and the Verilog-A model, runs `make
 test` and prints signoff/pending. On a clean clone on 8 cores it took
-29.1 minutes against the 30 that CI aims at (the two runs before it, of
-the same benches, took 29.6 and 31.5): pytest (377 tests) took 4.8
-minutes, `signoff run signoff/classe_pa.toml` 21.2 (its rows 14.4 and its
-three faults 6.8), signoff/pa_core.toml 1.8 and the builds the rest; the
+26.0 minutes against the 30 that CI aims at (the three runs before it, of
+the same benches, took 29.1, 29.6 and 31.5): pytest (377 tests) took 3.8
+minutes, `signoff run signoff/classe_pa.toml` 19.7 (its rows 13.5 and its
+three faults 6.2), signoff/pa_core.toml 1.6 and the builds the rest; the
 OpenROAD flow alone takes about 1 minute on 2 cores. The whole search
 takes about 4 CPU-minutes a corner and a sample and the pick bench about
-3; the model bench took 3.1 to 5.0 minutes of wall time a corner, most of
-it the transistors' search, and 1.4 to 1.6 minutes a mismatch sample,
+3; the model bench took 2.7 to 4.5 minutes of wall time a corner, most of
+it the transistors' search, and 1.3 to 1.5 minutes a mismatch sample,
 against the plan's 7 and 2. The figures above are those of that run (SIGNOFF OPEN
 on classe_pa, every failing item listed in signoff/pending; SIGNOFF PASS
 on pa_core). The sign-off command labels the whole-circuit rows
