@@ -193,14 +193,22 @@ def model_card(params, constants, vdd, temp):
     return f".model classe_pa_stage classe_pa_model {fields}\n"
 
 
+def drain_capacitance(params, code):
+    return params["c_0"] + sum(params[f"c_b{bit}"] for bit in range(4) if code >> bit & 1)
+
+
+def turn_on_loss(params, constants, vpa, code):
+    """C_d V_on^2 f / 2, the drain's charge discharged into the switch at each turn-on, in W."""
+    c_d = drain_capacitance(params, code)
+    v_on = vpa * max(constants["a_on"] - constants["b_on"] * params["x_in"] / params["r_in"], 0) * (1 - params["c_opt"] / c_d)
+    return 0.5 * c_d * v_on ** 2 * FREQUENCY
+
+
 def load_power(params, constants, vpa, code):
     """The model's load power in W, as models/classe_pa.va computes it at the reference point."""
-    c_d = params["c_0"] + sum(params[f"c_b{bit}"] for bit in range(4) if code >> bit & 1)
     r, x = params["r_in"], params["x_in"]
-    v_on = vpa * max(constants["a_on"] - constants["b_on"] * x / r, 0) * (1 - params["c_opt"] / c_d)
-    p_cv = 0.5 * c_d * v_on ** 2 * FREQUENCY
     p_fund = (constants["k_p"] * vpa ** 2 * r / (r ** 2 + x ** 2) / (1 + constants["a_ron"] * params["ron_ref"] / r)
-              - constants["k_cv"] * p_cv)
+              - constants["k_cv"] * turn_on_loss(params, constants, vpa, code))
     return params["eta_net"] * max(p_fund, 0.0)
 
 

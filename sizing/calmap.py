@@ -51,9 +51,8 @@ def point_name(vdd, vpa, temp):
 
 
 def point_header(vdd, vpa, temp):
-    """The kit's typical section with the point's supplies and temperature, as sizing/model_fit.py builds a corner's."""
-    models = sweep.kit_models(PROCESS, "typ", "typ")
-    return f"{models}\n.option seed=1\n.temp {temp:g}\n.param vdd={vdd:g}\n.param vpa={vpa:g}\n"
+    """The kit's typical section with the point's supplies and temperature."""
+    return model_fit.header(PROCESS, "typ", "typ", vdd, vpa, temp)
 
 
 def finite(value, what):

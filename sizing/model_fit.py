@@ -1,9 +1,7 @@
 import argparse
 import csv
 import json
-import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -47,40 +45,36 @@ def read_sweep(path):
     return table
 
 
+def header(process, res, cap, vdd, vpa, temp):
+    """A corner's header as signoff writes one: the kit's section, the seed, temperature and rails."""
+    models = sweep.kit_models(process, res, cap)
+    return f"{models}\n.option seed=1\n.temp {temp:g}\n.param vdd={vdd:g}\n.param vpa={vpa:g}\n"
+
+
 def corner_header(name):
     table = sweep.corner_table(name)
-    models = sweep.kit_models(table["process"], table.get("res", "typ"), table.get("cap", "typ"))
-    vpa = table["params"]["vpa"]
-    return (f"{models}\n.option seed=1\n.temp {table['temp']}\n.param vdd={table['vdd']}\n.param vpa={vpa}\n",
-            table["vdd"], vpa, table["temp"])
+    vdd, vpa, temp = table["vdd"], table["params"]["vpa"], table["temp"]
+    return header(table["process"], table.get("res", "typ"), table.get("cap", "typ"), vdd, vpa, temp), vdd, vpa, temp
 
 
 def corner_netlist():
     """The configured leaf cells, a drawn one as its merged extraction, and the coil model."""
-    config = tomllib.loads(sweep.CONFIG.read_text())
-    drawn = {cell["name"]: ROOT / cell["extracted"] for cell in config.get("cell", []) if "extracted" in cell}
-    texts = [(ROOT / "models" / "coil.sp").read_text()]
-    for name in config["library"]["cells"]:
-        path = drawn.get(name, ROOT / "cells" / f"{name}.sp")
-        if not path.exists():
-            raise FitError(f"{path} is missing: run make layout first")
-        # the coil model is included once, above
-        texts.append(re.sub(r"(?m)^\.include .*$", "", path.read_text()))
-    return "\n".join(texts)
+    try:
+        cells = sweep.leaf_cells()
+    except sweep.SweepError as error:
+        raise FitError(str(error)) from None
+    # the coil model is included once, here
+    return "\n".join([(ROOT / "models" / "coil.sp").read_text(), *cells])
 
 
 # FIT
-
-def code_capacitance(params, code):
-    return params["c_0"] + sum(params[f"c_b{bit}"] for bit in range(4) if code >> bit & 1)
-
 
 def fit_turn_on(points):
     """a_on and b_on of v_on = vpa (a_on - b_on X/R)(1 - C_opt/C_d) by least squares over every
     code at every corner; points are (params, vpa, code, measured v_on)."""
     rows, values = [], []
     for params, vpa, code, v_on in points:
-        share = 1 - params["c_opt"] / code_capacitance(params, code)
+        share = 1 - params["c_opt"] / model.drain_capacitance(params, code)
         rows.append([vpa * share, -vpa * share * params["x_in"] / params["r_in"]])
         values.append(v_on)
     (a_on, b_on), *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
@@ -117,11 +111,9 @@ def fit_conduction(points, constants):
     for params, vpa, code, pout_dbm, efficiency in points:
         load = 1e-3 * 10 ** (pout_dbm / 10)
         fundamental = model.load_power(params, constants, vpa, code) / params["eta_net"]
-        c_d = code_capacitance(params, code)
-        v_on = vpa * (constants["a_on"] - constants["b_on"] * params["x_in"] / params["r_in"]) * (1 - params["c_opt"] / c_d)
         drain = load / (efficiency / 100)
         rows.append(params["ron_ref"] / params["r_in"] * fundamental)
-        values.append(drain - fundamental - 0.5 * c_d * v_on ** 2 * model.FREQUENCY)
+        values.append(drain - fundamental - model.turn_on_loss(params, constants, vpa, code))
     rows, values = np.array(rows), np.array(values)
     return max(float(rows @ values / (rows @ rows)), 0.0)
 

@@ -140,18 +140,24 @@ def kit_cell(name):
     return found[0]
 
 
-def cells_text():
-    """The amplifier's cells as the sign-off configuration lists them, the top level and the coil model."""
+def leaf_cells():
+    """The leaf cells as the sign-off configuration lists them, a drawn one as the netlist that the
+    whole-circuit runs take, each with its includes dropped."""
     config = tomllib.loads(CONFIG.read_text())
-    names = config["library"]["cells"]
-    # a drawn cell is swept as the netlist that the whole-circuit runs take
     netlists = {cell["name"]: ROOT / cell["extracted"] for cell in config.get("cell", []) if "extracted" in cell}
-    for path in netlists.values():
+    texts = []
+    for name in config["library"]["cells"]:
+        path = netlists.get(name, ROOT / "cells" / f"{name}.sp")
         if not path.exists():
             raise SweepError(f"{path} is missing: run make layout first")
+        texts.append(re.sub(r"(?m)^\.include .*$", "", path.read_text()))
+    return texts
+
+
+def cells_text():
+    """The amplifier's cells as the sign-off configuration lists them, the top level and the coil model."""
     # the deck includes the coil model itself, once, by its whole path
-    texts = [re.sub(r"(?m)^\.include .*$", "", netlists.get(name, ROOT / "cells" / f"{name}.sp").read_text())
-             for name in [*names, "classe_pa"]]
+    texts = [*leaf_cells(), re.sub(r"(?m)^\.include .*$", "", (ROOT / "cells" / "classe_pa.sp").read_text())]
     # vnet reads the current from the drain node into the output network
     texts[-1], found = OUTPUT_NETWORK.subn(r"\1 network_in \2\nvnet drain network_in 0", texts[-1])
     if found != 1:

@@ -85,7 +85,7 @@ def synthetic_corners(constants):
         params = dict(PARAMS, ron_ref=ron, x_in=x_in, eta_net=eta)
         table = {}
         for code in range(16):
-            c_d = model_fit.code_capacitance(params, code)
+            c_d = model.drain_capacitance(params, code)
             v_on = vpa * (constants["a_on"] - constants["b_on"] * x_in / params["r_in"]) * (1 - params["c_opt"] / c_d)
             load = model.load_power(params, constants, vpa, code)
             fundamental = load / eta
