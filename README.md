@@ -203,9 +203,9 @@ run). The core bench of signoff/pa_core.toml runs on Magic's own netlist.
 CI runs `.ci/run`: it installs the Python packages, builds the logic
 library, the layout, the OpenROAD flow and the Verilog-A model, runs `make
 test` and prints signoff/pending. On a clean clone on 8 cores it took
-26.0 minutes against the 30 that CI aims at (the three runs before it, of
-the same benches, took 29.1, 29.6 and 31.5): pytest (377 tests) took 3.8
-minutes, `signoff run signoff/classe_pa.toml` 19.7 (its rows 13.5 and its
+25.7 minutes against the 30 that CI aims at (earlier runs of the same
+benches took 26.0, 29.1, 29.6 and 31.5): pytest (377 tests) took 3.6
+minutes, `signoff run signoff/classe_pa.toml` 19.7 (its rows 13.4 and its
 three faults 6.2), signoff/pa_core.toml 1.6 and the builds the rest; the
 OpenROAD flow alone takes about 1 minute on 2 cores. The whole search
 takes about 4 CPU-minutes a corner and a sample and the pick bench about
