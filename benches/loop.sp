@@ -12,7 +12,8 @@ rsource source rf_in 50
 * INPUT STAGE AND ITS LOADS
 xin rf_in in_out vdd 0 pa_input
 xtaper in_out taper_out vdd 0 pa_taper
-xcore taper_out drain 0 0 0 0 vdd 0 gate mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
+xcore taper_out drain 0 0 0 0 0 vdd 0 gate gateb mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
+xmid mid 0 pa_mid
 
 * DRAIN RAIL
 vdrain rail 0 {vpa}

@@ -26,7 +26,8 @@ rrf rf_src rf_in 50
 * POWER CHAIN
 xin rf_in in_out vdd 0 pa_input
 xtaper in_out taper_out vdd 0 pa_taper
-xcore taper_out drain b0 b1 b2 b3 vdd 0 gate mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
+xcore taper_out drain b0 b1 b2 b3 0 vdd 0 gate gateb mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
+xmid mid 0 pa_mid
 xout drain rf_out 0 pa_outnet
 
 * OUTPUT PAD, BOND WIRE AND LOAD

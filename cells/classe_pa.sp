@@ -7,7 +7,9 @@ xin rf_in in_out vdd vss pa_input
 xtaper in_out taper_out vdd vss pa_taper
 
 * CORE AND OUTPUT NETWORK
-xcore taper_out drain b0 b1 b2 b3 vdd vss gate mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
+* pset is held low: the second output-power setting is not brought out yet.
+xcore taper_out drain b0 b1 b2 b3 vss vdd vss gate gateb mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
+xmid mid vss pa_mid
 xout drain rf_out vss pa_outnet
 
 * CORE RAIL DECOUPLING

@@ -3,7 +3,7 @@
 * source and gate, the bank's switched nodes and gates) are ports, so a
 * bench finds them under the same names on the schematic and on the
 * extracted netlist.
-.subckt pa_core in drain b0 b1 b2 b3 vdd vss gate mid cg n0 n1 n2 n3 g0 g1 g2 g3
+.subckt pa_core in drain b0 b1 b2 b3 pset vdd vss gate gateb mid cg n0 n1 n2 n3 g0 g1 g2 g3
 
 * FINAL DRIVER
 * Its own rail vdrv, fed from vdd through a small poly resistor: the mean
@@ -11,30 +11,41 @@
 * and |vdg| of the thin switch stays under 1.98 V at ff_cold.
 * 8 ohm: about 60 mV drop at the 7 mA gate current of ff_cold
 xrfeed vdd vdrv sky130_fd_pr__res_generic_po w=6 l=1
-* 40 pF holds the per-cycle gate charge to under 70 mV of ripple
-xcdrv vdrv dmp sky130_fd_pr__cap_mim_m3_1 w=140 l=140
-* 1 ohm damps the decap against the supply lead
-xrdmp dmp vss sky130_fd_pr__res_generic_po w=48 l=1
-* Wn 200u into the 1.9 pF gate of the 1000u switch. A wider final stage
-* loads the taper and shortens the on-time at ss_hot, which costs more
-* than its faster edges gain.
-xmdn gate in vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
-* Wp 540u: 2.7 times Wn, so the gate is above vdd/2 for 51% of the period at tt
-* and 48% at ss_hot (above 0.5 V: 58% and 55%)
-xmdp gate in vdrv vdd sky130_fd_pr__pfet_01v8 w=540 l=0.15 nf=108 ad=78.3 as=79.75 pd=571.3 ps=581.9
+* 8 pF, damped by 5 ohm, for segment a's gate charge
+xcdrva vdrv dmpa sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xrdmpa dmpa vss sky130_fd_pr__res_generic_po w=9.6 l=1
+
+* Segment a, a fifth of the driver, always on. Wp is 2.7 times Wn, so the
+* gate is above vdd/2 for about half the period.
+xmdna gate in vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.78
+xmdpa gate in vdrv vdd sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 pd=116.38 ps=122.7
+
+* Segment b, four fifths, off while pset is high: the header cuts its
+* rail and the pull-down holds its switch gate low. The header carries
+* only the mean current, since segment b's own decap supplies the edges.
+xmhdr vdrvb pset vdrv vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
+* 32 pF, damped by 1.25 ohm
+xcdrvb vdrvb dmpb sky130_fd_pr__cap_mim_m3_1 w=126 l=126
+xrdmpb dmpb vss sky130_fd_pr__res_generic_po w=38.4 l=1
+xmdnb gateb in vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xmdpb gateb in vdrvb vdd sky130_fd_pr__pfet_01v8 w=430 l=0.15 nf=86 ad=62.35 as=63.8 pd=454.94 ps=465.52
+xmpd gateb pset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SWITCH
 * W 1000u in 10u fingers: 0.8 ohm at tt, 1.1 ohm at ss_hot, so the
-* cascode's source stays low and its gate drive high
-xmsw mid gate vss vss sky130_fd_pr__nfet_01v8 w=1000 l=0.15 nf=100 ad=145 as=147.9 pd=1029 ps=1049.6
+* cascode's source stays low and its gate drive high. A fifth on gate,
+* four fifths on gateb.
+xmswa mid gate vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=30.45 pd=205.8 ps=216.09
+xmswb mid gateb vss vss sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=117.45 pd=823.2 ps=833.49
 
 * CASCODE
-* W 2970u, L 0.5u in 15u fingers, in three instances because the kit's
-* bins end at 1 mm. Wider gains 0.4 dB at ss_hot for 5 mW more at tt and
-* more drain capacitance (Design failures).
-xmcas1 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=990 l=0.5 nf=66 ad=316.8 as=326.4 pd=1032.2 ps=1063.5
-xmcas2 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=990 l=0.5 nf=66 ad=316.8 as=326.4 pd=1032.2 ps=1063.5
-xmcas3 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=990 l=0.5 nf=66 ad=316.8 as=326.4 pd=1032.2 ps=1063.5
+* W 3300u, L 0.5u in 15u fingers, in four instances because the kit's
+* bins end at 1 mm. It stays in triode at ss_hot's current peak with
+* the common-node coil.
+xmcas1 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=825 l=0.5 nf=55 ad=264 as=273.6 pd=860.2 ps=891.8
+xmcas2 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=825 l=0.5 nf=55 ad=264 as=273.6 pd=860.2 ps=891.8
+xmcas3 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=825 l=0.5 nf=55 ad=264 as=273.6 pd=860.2 ps=891.8
+xmcas4 drain cg mid vss sky130_fd_pr__nfet_g5v0d10v5 w=825 l=0.5 nf=55 ad=264 as=273.6 pd=860.2 ps=891.8
 
 * CASCODE GATE
 * 90 pF beside the cascode, about 45 times the 1.9 pF that couples the

@@ -9,23 +9,23 @@ vramp ramp 0 pwl(0 0 2n 0 2.2n {2*vpa} 3n {2*vpa})
 
 * CODE 0
 vd0 ramp drain0 0
-xcore0 in drain0 low low low low vdd 0 gate0 mid0 cg0 n0_0 n1_0 n2_0 n3_0 g0_0 g1_0 g2_0 g3_0 pa_core
+xcore0 in drain0 low low low low 0 vdd 0 gate0 gateb0 mid0 cg0 n0_0 n1_0 n2_0 n3_0 g0_0 g1_0 g2_0 g3_0 pa_core
 
 * CODE 1
 vd1 ramp drain1 0
-xcore1 in drain1 vdd low low low vdd 0 gate1 mid1 cg1 n0_1 n1_1 n2_1 n3_1 g0_1 g1_1 g2_1 g3_1 pa_core
+xcore1 in drain1 vdd low low low 0 vdd 0 gate1 gateb1 mid1 cg1 n0_1 n1_1 n2_1 n3_1 g0_1 g1_1 g2_1 g3_1 pa_core
 
 * CODE 2
 vd2 ramp drain2 0
-xcore2 in drain2 low vdd low low vdd 0 gate2 mid2 cg2 n0_2 n1_2 n2_2 n3_2 g0_2 g1_2 g2_2 g3_2 pa_core
+xcore2 in drain2 low vdd low low 0 vdd 0 gate2 gateb2 mid2 cg2 n0_2 n1_2 n2_2 n3_2 g0_2 g1_2 g2_2 g3_2 pa_core
 
 * CODE 4
 vd4 ramp drain4 0
-xcore4 in drain4 low low vdd low vdd 0 gate4 mid4 cg4 n0_4 n1_4 n2_4 n3_4 g0_4 g1_4 g2_4 g3_4 pa_core
+xcore4 in drain4 low low vdd low 0 vdd 0 gate4 gateb4 mid4 cg4 n0_4 n1_4 n2_4 n3_4 g0_4 g1_4 g2_4 g3_4 pa_core
 
 * CODE 8
 vd8 ramp drain8 0
-xcore8 in drain8 low low low vdd vdd 0 gate8 mid8 cg8 n0_8 n1_8 n2_8 n3_8 g0_8 g1_8 g2_8 g3_8 pa_core
+xcore8 in drain8 low low low vdd 0 vdd 0 gate8 gateb8 mid8 cg8 n0_8 n1_8 n2_8 n3_8 g0_8 g1_8 g2_8 g3_8 pa_core
 
 .control
 tran 2p 2.5n

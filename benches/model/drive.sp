@@ -12,7 +12,7 @@ vrf rf_src 0 sin(0 0.632 2.44g)
 rrf rf_src rf_in 50
 xin rf_in in_out vdd 0 pa_input
 xtaper in_out taper_out vdd 0 pa_taper
-xcore taper_out drain low low low low vdd 0 gate mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
+xcore taper_out drain low low low low 0 vdd 0 gate gateb mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
 xdecap vdd 0 pa_decap
 .control
 * 30 ns from the operating point, then 24 RF periods

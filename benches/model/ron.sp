@@ -5,7 +5,7 @@ vin in 0 0
 vdds vdd 0 {vdd}
 vlow low 0 0
 idrain 0 drain 100m
-xcore in drain low low low low vdd 0 gate mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
+xcore in drain low low low low 0 vdd 0 gate gateb mid cg n0 n1 n2 n3 g0 g1 g2 g3 pa_core
 .control
 * vectors made before an analysis outlive the next one
 let ron = 0

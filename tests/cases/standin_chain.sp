@@ -11,7 +11,7 @@ rout out vss 1k
 rout out vss 1k
 .ends pa_taper
 
-.subckt pa_core in drain b0 b1 b2 b3 vdd vss gate mid cg n0 n1 n2 n3 g0 g1 g2 g3
+.subckt pa_core in drain b0 b1 b2 b3 pset vdd vss gate gateb mid cg n0 n1 n2 n3 g0 g1 g2 g3
 + low_amplitude=2 high_amplitude={2*10**(0.5/20)}
 bdrain drain vss v = ((v(b0) > v(vdd)/2) ? {low_amplitude} : {high_amplitude})*sin(2*pi*2.44e9*time)
 .ends pa_core

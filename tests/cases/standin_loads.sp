@@ -5,7 +5,7 @@ cin in vss 50f
 rout out vss 1k
 .ends pa_taper
 
-.subckt pa_core in drain b0 b1 b2 b3 vdd vss gate mid cg n0 n1 n2 n3 g0 g1 g2 g3
+.subckt pa_core in drain b0 b1 b2 b3 pset vdd vss gate gateb mid cg n0 n1 n2 n3 g0 g1 g2 g3
 cin in vss 50f
 rdrain drain vss 1k
 .ends pa_core
