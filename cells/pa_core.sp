@@ -21,12 +21,13 @@ xmdna gate in vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd
 xmdpa gate in vdrv vdd sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17.4 pd=116.38 ps=122.7
 
 * Segment b, four fifths, off while pset is high: the header cuts its
-* rail and the pull-down holds its switch gate low. The header carries
-* only the mean current, since segment b's own decap supplies the edges.
-xmhdr vdrvb pset vdrv vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
-* 32 pF, damped by 1.25 ohm
+* rail and the pull-down holds its switch gate low. The header is wide
+* because its drop lowers the switch gate's high level where that costs
+* most: at 400u ss_hot lost 0.2 dB of load power against 1600u.
+xmhdr vdrvb pset vdrv vdd sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=320 ad=232 as=233.5 pd=1692.8 ps=1703.4
+* 32 pF for segment b's edges, damped by 0.5 ohm: 1.25 ohm cost 0.05 dB at ss_hot
 xcdrvb vdrvb dmpb sky130_fd_pr__cap_mim_m3_1 w=126 l=126
-xrdmpb dmpb vss sky130_fd_pr__res_generic_po w=38.4 l=1
+xrdmpb dmpb vss sky130_fd_pr__res_generic_po w=96 l=1
 xmdnb gateb in vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 xmdpb gateb in vdrvb vdd sky130_fd_pr__pfet_01v8 w=430 l=0.15 nf=86 ad=62.35 as=63.8 pd=454.94 ps=465.52
 xmpd gateb pset vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
