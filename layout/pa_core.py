@@ -5,19 +5,31 @@ import gdstk
 
 # SIZES
 # Device sizes of cells/pa_core.sp; a change of size is an edit here.
-SWITCH_WIDTH = 1000
-SWITCH_FINGERS = 100
-CASCODE_WIDTH = 990
-CASCODE_FINGERS = 66
-CASCODE_COUNT = 3
-DRIVER_N_WIDTH = 200
-DRIVER_N_FINGERS = 40
-DRIVER_P_WIDTH = 540
-DRIVER_P_FINGERS = 108
+SWITCH_A_WIDTH = 200
+SWITCH_A_FINGERS = 20
+SWITCH_B_WIDTH = 800
+SWITCH_B_FINGERS = 80
+CASCODE_WIDTH = 825
+CASCODE_FINGERS = 55
+CASCODE_COUNT = 4
+DRIVER_A_N_WIDTH = 40
+DRIVER_A_N_FINGERS = 8
+DRIVER_A_P_WIDTH = 110
+DRIVER_A_P_FINGERS = 22
+DRIVER_B_N_WIDTH = 160
+DRIVER_B_N_FINGERS = 32
+DRIVER_B_P_WIDTH = 430
+DRIVER_B_P_FINGERS = 86
+HEADER_WIDTH = 400
+HEADER_FINGERS = 80
+PULLDOWN_WIDTH = 4
+PULLDOWN_FINGERS = 1
 FEED_RES_WIDTH = 6
 FEED_RES_LENGTH = 1
-DRIVER_DECAP_SIDE = 140
-DAMP_RES_WIDTH = 48
+DECAP_A_SIDE = 63
+DAMP_A_RES_WIDTH = 9.6
+DECAP_B_SIDE = 126
+DAMP_B_RES_WIDTH = 38.4
 DAMP_RES_LENGTH = 1
 GATE_RES_WIDTH = 2.5
 GATE_RES_LENGTH = 1
@@ -35,6 +47,15 @@ BUFFER_P1_WIDTH = 2.5
 BUFFER_N2_WIDTH = 4
 BUFFER_P2_WIDTH = 10
 BUFFER_P2_FINGERS = 2
+
+# Segments of the switch and final driver, left to right. Segment b sits
+# on the header's rail vdrvb; segment a on vdrv, fed from vdd.
+SEGMENTS = [
+    {"gate": "gateb", "switch": (SWITCH_B_WIDTH, SWITCH_B_FINGERS), "n": (DRIVER_B_N_WIDTH, DRIVER_B_N_FINGERS),
+     "p": (DRIVER_B_P_WIDTH, DRIVER_B_P_FINGERS), "headed": True},
+    {"gate": "gate", "switch": (SWITCH_A_WIDTH, SWITCH_A_FINGERS), "n": (DRIVER_A_N_WIDTH, DRIVER_A_N_FINGERS),
+     "p": (DRIVER_A_P_WIDTH, DRIVER_A_P_FINGERS), "headed": False},
+]
 
 # Bits of the 3 by 5 unit array, bottom row first: each bit's units share
 # the array's centre as their centroid.
@@ -144,13 +165,21 @@ JOINER_WIDTH = 0.6
 JOINER_PITCH = 1.6
 BIAS_PITCH = 2.6
 DRAIN_STRAP_WIDTH = 10.0
+# The common node's strap to Lm: met5, 12 um wide, for about 60 mA peak at
+# 2.44 GHz.
+MID_STRAP_WIDTH = 12.0
 BLOCK_GAP = 3.0
 BUFFER_GAP = 1.5
 DRIVER_GAP = 1.0
 GATE_BAR_HEIGHT = 1.5
 JOG_HEIGHT = 0.5
 FEED_OFFSET = 2.0
+# Rings of neighbouring segments stand apart, so that their cut arrays do not
+# overlap; the pfet rows' wells are joined across the gap.
+SEGMENT_GAP = 2 * (RING_SIDE_GAP + RING_WIDTH) + RING_SPACE
+PULLDOWN_GAP = 1.0
 DECAP_GAP = 3.0
+DECAP_INSET = 2.0
 DAMP_LANDING = 2.0
 RISER_WIDTH = 5.0
 MESH_WIDTH = 2.0
@@ -340,13 +369,6 @@ def transistor_row(lay, kind, x, y, finger, fingers, drain_up=True, tied=False):
     return row
 
 
-def row_extent(kind, finger, fingers):
-    channel = THICK_LENGTH if kind == "nthick" else THIN_LENGTH
-    length = fingers * (channel + CONTACT_REGION) + CONTACT_REGION
-    margin = RING_SIDE_GAP + RING_WIDTH
-    return length + 2 * margin, finger + 2 * (RING_END_GAP + RING_WIDTH)
-
-
 # CAPACITORS
 def mim(lay, x, y, width, length, via_pitch, grow=0.0, below=0.0):
     """MIM whose bottom plate is grown by `grow` all round and by `below` under its lower edge."""
@@ -402,57 +424,99 @@ def tie_down(lay, region, upper):
 
 
 # SWITCH AND CASCODE
+def diff_length(kind, fingers):
+    channel = THICK_LENGTH if kind == "nthick" else THIN_LENGTH
+    return fingers * (channel + CONTACT_REGION) + CONTACT_REGION
+
+
+def centred_row(lay, kind, span, y, size, **options):
+    """Row of total width and fingers `size`, centred in the x span."""
+    width, fingers = size
+    x = (span[0] + span[1] - diff_length(kind, fingers)) / 2
+    return transistor_row(lay, kind, x, y, width / fingers, fingers, **options)
+
+
+def segment_spans():
+    """x spans of the segments' columns, each as wide as its widest row, centred on the cascode."""
+    widths = []
+    for seg in SEGMENTS:
+        rows = [("n", seg["switch"]), ("n", seg["n"]), ("p", seg["p"])]
+        if seg["headed"]:
+            rows.append(("p", (HEADER_WIDTH, HEADER_FINGERS)))
+        widths.append(max(diff_length(kind, fingers) for kind, (_, fingers) in rows))
+    x = -(sum(widths) + SEGMENT_GAP * (len(widths) - 1)) / 2
+    spans = []
+    for width in widths:
+        spans.append((x, x + width))
+        x += width + SEGMENT_GAP
+    return spans
+
+
+def fits(layer, a, b, margin):
+    """The overlap of a and b holds one cut of `layer` with its margin."""
+    common = overlap(a, b)
+    size = CUT[layer][0] + 2 * margin
+    return common[2] - common[0] >= size and common[3] - common[1] >= size
+
+
 def build_stack(lay):
-    switch_finger = SWITCH_WIDTH / SWITCH_FINGERS
-    switch_length = row_extent("n", switch_finger, SWITCH_FINGERS)[0] - 2 * (RING_SIDE_GAP + RING_WIDTH)
-    switch = transistor_row(lay, "n", -switch_length / 2, 0, switch_finger, SWITCH_FINGERS)
+    spans = segment_spans()
+    switches = [centred_row(lay, "n", span, 0, seg["switch"]) for seg, span in zip(SEGMENTS, spans)]
     cascode_finger = CASCODE_WIDTH / CASCODE_FINGERS
-    cascode_length = row_extent("nthick", cascode_finger, CASCODE_FINGERS)[0] - 2 * (RING_SIDE_GAP + RING_WIDTH)
+    cascode_length = diff_length("nthick", CASCODE_FINGERS)
     pitch = cascode_finger + 2 * RING_END_GAP + RING_WIDTH
-    first = switch.ring[3] + STACK_GAP + RING_WIDTH + RING_END_GAP
+    first = max(s.ring[3] for s in switches) + STACK_GAP + RING_WIDTH + RING_END_GAP
     cascodes = [transistor_row(lay, "nthick", -cascode_length / 2, first + k * pitch,
                                cascode_finger, CASCODE_FINGERS) for k in range(CASCODE_COUNT)]
 
     # met3 columns: mid between the rows, drain up to the strap, vss down to the bar
-    span0 = max(switch.diff[0], cascodes[0].diff[0])
-    span1 = min(switch.diff[2], cascodes[0].diff[2])
-    count = int((span1 - span0 - COLUMN_WIDTH) / COLUMN_PITCH) + 1
-    start = (span0 + span1) / 2 - ((count - 1) * COLUMN_PITCH + COLUMN_WIDTH) / 2
-    landing = (span0, cascodes[-1].ring[3] + 1.0, span1, cascodes[-1].ring[3] + 3.0)
-    vss_bar_y1 = switch.ring[1] + RING_WIDTH
-    vss_bar_y0 = switch.ring[1] - STACK_GAP - RING_WIDTH
-    stack = {"switch": switch, "cascodes": cascodes, "mid": [], "landing": landing,
-             "vss_bar": (vss_bar_y0, vss_bar_y1)}
-    for k in range(count):
-        x0 = start + k * COLUMN_PITCH
-        x1 = x0 + COLUMN_WIDTH
+    rows = switches + cascodes
+    span0 = min(row.diff[0] for row in rows)
+    span1 = max(row.diff[2] for row in rows)
+    cascode_span = (cascodes[0].diff[0], cascodes[0].diff[2])
+    landing = (cascode_span[0], cascodes[-1].ring[3] + 1.0, cascode_span[1], cascodes[-1].ring[3] + 3.0)
+    vss_bar_y1 = switches[0].ring[1] + RING_WIDTH
+    vss_bar_y0 = switches[0].ring[1] - STACK_GAP - RING_WIDTH
+    # met4 bar of the common node under the cascode's drain, where the mid strap leaves
+    mid_bar = (span0, switches[0].drain_strap[1], span1, cascodes[0].source_strap[3])
+    stack = {"switches": switches, "cascodes": cascodes, "spans": spans, "mid": [], "landing": landing,
+             "vss_bar": (vss_bar_y0, vss_bar_y1), "mid_bar": mid_bar}
+    for k, (x0, x1) in enumerate(columns(span0, span1, COLUMN_WIDTH, COLUMN_PITCH)):
+        reach = (x0, -1e6, x1, 1e6)
+        on_cascode = fits(VIA2, reach, cascodes[0].source_strap, VIA2_ENC)
         if k % 2 == 0:
-            column = lay.rect(MET3, x0, switch.drain_strap[1], x1, cascodes[-1].source_strap[3])
-            lay.cuts(VIA2, overlap(column, switch.drain_strap), VIA2_ENC, VIA2_ENC)
-            for row in cascodes:
-                lay.cuts(VIA2, overlap(column, row.source_strap), VIA2_ENC, VIA2_ENC)
+            top = cascodes[-1].source_strap[3] if on_cascode else mid_bar[3]
+            column = lay.rect(MET3, x0, mid_bar[1], x1, top)
+            for row in rows:
+                strap = row.drain_strap if row in switches else row.source_strap
+                if fits(VIA2, column, strap, VIA2_ENC):
+                    lay.cuts(VIA2, overlap(column, strap), VIA2_ENC, VIA2_ENC)
+            lay.cuts(VIA3, overlap(column, mid_bar), VIA3_ENC, VIA3_ENC)
             stack["mid"].append(column)
-        else:
+            continue
+        if on_cascode:
             column = lay.rect(MET3, x0, cascodes[0].drain_strap[1], x1, landing[3])
             for row in cascodes:
                 lay.cuts(VIA2, overlap(column, row.drain_strap), VIA2_ENC, VIA2_ENC)
             lay.via(MET3, (x0, landing[1], x1, landing[3]))
-            column = lay.rect(MET3, x0, vss_bar_y0, x1, switch.source_strap[3])
-            lay.cuts(VIA2, overlap(column, switch.source_strap), VIA2_ENC, VIA2_ENC)
+        for switch in switches:
+            if fits(VIA2, reach, switch.source_strap, VIA2_ENC):
+                column = lay.rect(MET3, x0, vss_bar_y0, x1, switch.source_strap[3])
+                lay.cuts(VIA2, overlap(column, switch.source_strap), VIA2_ENC, VIA2_ENC)
     lay.box(MET4, landing)
     lay.cuts(VIA4, landing, VIA4_ENC, VIA4_ENC)
     lay.box(MET5, landing)
-    # switch ring onto the vss bar, between the gate rails
-    tie_down(lay, (switch.diff[0], switch.ring[1], switch.diff[2], vss_bar_y1), MET3)
+    lay.box(MET4, mid_bar)
+    # switch rings onto the vss bar, between the gate rails
+    for switch in switches:
+        tie_down(lay, (switch.diff[0], switch.ring[1], switch.diff[2], vss_bar_y1), MET3)
     return stack
 
 
 # CASCODE GATE BYPASS
-def build_bypass(lay, stack):
+def build_bypass(lay, stack, half):
+    """Bypass capacitors whose inner plate edges clear +-half by the bypass gap."""
     cascodes = stack["cascodes"]
-    p_finger = DRIVER_P_WIDTH / DRIVER_P_FINGERS
-    driver_half = row_extent("p", p_finger, DRIVER_P_FINGERS)[0] / 2 + FEED_OFFSET + FEED_RES_WIDTH
-    half = max(cascodes[0].ring[2], driver_half)
     top = cascodes[-1].ring[3]
     pads = []
     plates = []
@@ -498,81 +562,159 @@ def columns(x0, x1, width, pitch):
 
 
 # FINAL DRIVER
-def build_driver(lay, stack, bypass):
-    switch = stack["switch"]
+def build_driver(lay, stack):
     vss0, vss1 = stack["vss_bar"]
-    n_finger = DRIVER_N_WIDTH / DRIVER_N_FINGERS
-    n_length = row_extent("n", n_finger, DRIVER_N_FINGERS)[0] - 2 * (RING_SIDE_GAP + RING_WIDTH)
-    n_y = vss0 - RING_END_GAP - n_finger
-    nmos = transistor_row(lay, "n", -n_length / 2, n_y, n_finger, DRIVER_N_FINGERS, drain_up=False)
-    tie_down(lay, (nmos.diff[0], vss0, nmos.diff[2], vss0 + RING_WIDTH), MET3)
-    gate_bar = (switch.rails[0][0], nmos.ring[1] - DRIVER_GAP - GATE_BAR_HEIGHT,
-                switch.rails[1][2], nmos.ring[1] - DRIVER_GAP)
-    lay.box(MET3, gate_bar)
-    for rail in switch.rails:
-        ext = lay.rect(MET2, rail[0], gate_bar[1], rail[2], rail[1])
-        lay.cuts(VIA2, overlap(ext, gate_bar), VIA2_ENC, VIA2_ENC)
-    jog = (0, gate_bar[1] - DRIVER_GAP / 2 - JOG_HEIGHT, 0, gate_bar[1] - DRIVER_GAP / 2)
-    p_finger = DRIVER_P_WIDTH / DRIVER_P_FINGERS
-    p_length = row_extent("p", p_finger, DRIVER_P_FINGERS)[0] - 2 * (RING_SIDE_GAP + RING_WIDTH)
-    p_y = jog[1] - DRIVER_GAP / 2 - RING_WIDTH - RING_END_GAP - p_finger
-    pmos = transistor_row(lay, "p", -p_length / 2, p_y, p_finger, DRIVER_P_FINGERS)
-    vdrv_bar = lay.rect(MET3, pmos.diff[0], pmos.ring[1] - DRIVER_GAP - GATE_BAR_HEIGHT,
-                        pmos.ring[2] + FEED_OFFSET + FEED_RES_WIDTH, pmos.ring[1] - DRIVER_GAP)
+    n_top = vss0 - RING_END_GAP
+    n_finger = max(width / fingers for width, fingers in (seg["n"] for seg in SEGMENTS))
+    gate_y1 = n_top - n_finger - RING_END_GAP - RING_WIDTH - DRIVER_GAP
+    gate_y0 = gate_y1 - GATE_BAR_HEIGHT
+    jog_y1 = gate_y0 - DRIVER_GAP / 2
+    jog_y0 = jog_y1 - JOG_HEIGHT
+    p_top = jog_y0 - DRIVER_GAP / 2 - RING_WIDTH - RING_END_GAP
+    p_finger = max(width / fingers for width, fingers in (seg["p"] for seg in SEGMENTS))
+    rail_y1 = p_top - p_finger - RING_END_GAP - RING_WIDTH - DRIVER_GAP
+    rail_y0 = rail_y1 - GATE_BAR_HEIGHT
 
-    # gate columns to the bar, source columns to vss and vdrv
-    for k, (x0, x1) in enumerate(columns(nmos.diff[0], nmos.diff[2], COLUMN_WIDTH, COLUMN_PITCH)):
-        if k % 2 == 0:
-            column = lay.rect(MET3, x0, gate_bar[1], x1, nmos.drain_strap[3])
-            lay.cuts(VIA2, overlap(column, nmos.drain_strap), VIA2_ENC, VIA2_ENC)
-        else:
-            column = lay.rect(MET3, x0, nmos.source_strap[1], x1, vss1)
-            lay.cuts(VIA2, overlap(column, nmos.source_strap), VIA2_ENC, VIA2_ENC)
-    for k, (x0, x1) in enumerate(columns(pmos.diff[0], pmos.diff[2], COLUMN_WIDTH, COLUMN_PITCH)):
-        if k % 2 == 0:
-            column = lay.rect(MET3, x0, pmos.drain_strap[1], x1, gate_bar[3])
-            lay.cuts(VIA2, overlap(column, pmos.drain_strap), VIA2_ENC, VIA2_ENC)
-        else:
-            column = lay.rect(MET3, x0, vdrv_bar[1], x1, pmos.source_strap[3])
-            lay.cuts(VIA2, overlap(column, pmos.source_strap), VIA2_ENC, VIA2_ENC)
+    # each segment: its switch's gate bar, nfet under the switch, pfet down to its rail
+    segments = []
+    for seg, span, switch in zip(SEGMENTS, stack["spans"], stack["switches"]):
+        width, fingers = seg["n"]
+        nmos = centred_row(lay, "n", span, n_top - width / fingers, seg["n"], drain_up=False)
+        tie_down(lay, (nmos.diff[0], vss0, nmos.diff[2], vss0 + RING_WIDTH), MET3)
+        width, fingers = seg["p"]
+        pmos = centred_row(lay, "p", span, p_top - width / fingers, seg["p"])
+        gate_bar = lay.rect(MET3, min(switch.rails[0][0], nmos.diff[0], pmos.diff[0]), gate_y0,
+                            max(switch.rails[1][2], nmos.diff[2], pmos.diff[2]), gate_y1)
+        for rail in switch.rails:
+            ext = lay.rect(MET2, rail[0], gate_bar[1], rail[2], rail[1])
+            lay.cuts(VIA2, overlap(ext, gate_bar), VIA2_ENC, VIA2_ENC)
+        rail_bar = lay.rect(MET3, pmos.diff[0], rail_y0, pmos.diff[2], rail_y1)
+        # gate columns to the bar, source columns to vss and the rail
+        for k, (x0, x1) in enumerate(columns(nmos.diff[0], nmos.diff[2], COLUMN_WIDTH, COLUMN_PITCH)):
+            if k % 2 == 0:
+                column = lay.rect(MET3, x0, gate_bar[1], x1, nmos.drain_strap[3])
+                lay.cuts(VIA2, overlap(column, nmos.drain_strap), VIA2_ENC, VIA2_ENC)
+            else:
+                column = lay.rect(MET3, x0, nmos.source_strap[1], x1, vss1)
+                lay.cuts(VIA2, overlap(column, nmos.source_strap), VIA2_ENC, VIA2_ENC)
+        for k, (x0, x1) in enumerate(columns(pmos.diff[0], pmos.diff[2], COLUMN_WIDTH, COLUMN_PITCH)):
+            if k % 2 == 0:
+                column = lay.rect(MET3, x0, pmos.drain_strap[1], x1, gate_bar[3])
+                lay.cuts(VIA2, overlap(column, pmos.drain_strap), VIA2_ENC, VIA2_ENC)
+            else:
+                column = lay.rect(MET3, x0, rail_bar[1], x1, pmos.source_strap[3])
+                lay.cuts(VIA2, overlap(column, pmos.source_strap), VIA2_ENC, VIA2_ENC)
+        lay.label(MET3, seg["gate"], (gate_bar[0] + gate_bar[2]) / 2, (gate_bar[1] + gate_bar[3]) / 2)
+        segments.append({"span": span, "nmos": nmos, "pmos": pmos, "gate_bar": gate_bar, "rail_bar": rail_bar,
+                         "headed": seg["headed"]})
 
-    # input: left rails of both rows joined under the gate bar
-    n_rail = nmos.rails[0]
-    p_rail = pmos.rails[0]
-    lay.rect(MET2, n_rail[0], jog[1], n_rail[2], n_rail[1])
-    lay.rect(MET2, p_rail[0], p_rail[3], p_rail[2], jog[3])
-    lay.rect(MET2, p_rail[0], jog[1], n_rail[2], jog[3])
+    # well rings of the segments joined
+    for low, high in zip(segments, segments[1:]):
+        ring = low["pmos"].ring
+        lay.rect(MET1, ring[2] - RING_WIDTH, ring[1], high["pmos"].ring[0] + RING_WIDTH, ring[3])
+        lay.rect(NWELL, ring[2], ring[1] - NWELL_ENC, high["pmos"].ring[0], ring[3] + NWELL_ENC)
 
-    # feed resistor from the well ring (vdd) to vdrv
-    fx = pmos.ring[2] + FEED_OFFSET
-    fy = vdrv_bar[1] + POLY_RES_CONTACT_GAP + POLY_RES_HEAD + 0.3
-    low, high = poly_resistor(lay, fx, fy, FEED_RES_WIDTH, FEED_RES_LENGTH)
-    tie_down(lay, low, MET3)
-    lay.rect(MET3, low[0], vdrv_bar[1], low[2], low[3])
-    lay.rect(MET1, pmos.ring[2] - RING_WIDTH, high[1], high[0], high[3])
-
-    # decap below the bypass capacitors, its top plate up to vdrv
-    top = min(vdrv_bar[1], min(p[1] for p in bypass["plates"])) - DECAP_GAP
-    side = DRIVER_DECAP_SIDE
-    capm, plate, _ = mim(lay, -side / 2, top - side, side, side, LARGE_VIA_PITCH, below=DAMP_LANDING)
-    riser = (-RISER_WIDTH / 2, capm[3] - MIM_MET4_INSET - 1.0, RISER_WIDTH / 2, vdrv_bar[3])
-    lay.box(MET4, riser)
-    lay.cuts(VIA3, overlap(riser, vdrv_bar), VIA3_ENC, VIA3_ENC)
-
-    # damping resistor from the bottom plate to vss
-    dy = plate[1] + 0.4 - POLY_RES_CONTACT_GAP - DAMP_RES_LENGTH
-    low, high = poly_resistor(lay, -DAMP_RES_WIDTH / 2, dy, DAMP_RES_WIDTH, DAMP_RES_LENGTH)
-    tie_down(lay, high, MET3)
-    left = bypass["plates"][0]
-    trunk = lay.rect(MET2, left[0], low[1], left[0] + PLATE_GROW, (left[1] + left[3]) / 2)
-    lay.cuts(VIA2, overlap(trunk, left), VIA2_ENC, VIA2_ENC)
-    lay.rect(MET2, left[0], low[1], low[0] + 1.0, low[3])
-    lay.cuts(VIA1, (low[0], low[1], low[0] + 1.0, low[3]), VIA1_END, VIA1_END)
-
-    lay.label(MET3, "gate", (gate_bar[0] + gate_bar[2]) / 2, (gate_bar[1] + gate_bar[3]) / 2)
+    # input: left rails of every row joined under the gate bars
+    lefts = [s[kind].rails[0] for s in segments for kind in ("nmos", "pmos")]
+    lay.rect(MET2, min(r[0] for r in lefts), jog_y0, max(r[2] for r in lefts), jog_y1)
+    for s in segments:
+        n_rail = s["nmos"].rails[0]
+        p_rail = s["pmos"].rails[0]
+        lay.rect(MET2, n_rail[0], jog_y0, n_rail[2], n_rail[1])
+        lay.rect(MET2, p_rail[0], p_rail[3], p_rail[2], jog_y1)
+    p_rail = segments[0]["pmos"].rails[0]
     lay.label(MET2, "in", (p_rail[0] + p_rail[2]) / 2, (p_rail[1] + p_rail[3]) / 2)
     lay.label(MET3, "vss", 0, (vss0 + vss1) / 2)
-    return {"pmos": pmos, "bottom": plate[1]}
+
+    headed = next(s for s in segments if s["headed"])
+    fed = next(s for s in segments if not s["headed"])
+    if headed["span"][0] > fed["span"][0]:
+        raise ValueError("the header's vdrv bar runs right: the headed segment must be on the left")
+
+    # header under segment b, its drains up to vdrvb and its sources down to vdrv
+    width, fingers = HEADER_WIDTH, HEADER_FINGERS
+    h_top = headed["rail_bar"][1] - DRIVER_GAP - RING_WIDTH - RING_END_GAP
+    header = centred_row(lay, "p", headed["span"], h_top - width / fingers, (width, fingers))
+    pmos = fed["pmos"]
+    fx = pmos.ring[2] + FEED_OFFSET
+    vdrv_bar = lay.rect(MET3, header.diff[0], header.ring[1] - DRIVER_GAP - GATE_BAR_HEIGHT,
+                        fx + FEED_RES_WIDTH, header.ring[1] - DRIVER_GAP)
+    vdrv = lay.rect(MET3, fed["rail_bar"][0], vdrv_bar[1], fx + FEED_RES_WIDTH, fed["rail_bar"][3])
+    for k, (x0, x1) in enumerate(columns(header.diff[0], header.diff[2], COLUMN_WIDTH, COLUMN_PITCH)):
+        if k % 2 == 0:
+            column = lay.rect(MET3, x0, header.drain_strap[1], x1, headed["rail_bar"][3])
+            lay.cuts(VIA2, overlap(column, header.drain_strap), VIA2_ENC, VIA2_ENC)
+        else:
+            column = lay.rect(MET3, x0, vdrv_bar[1], x1, header.source_strap[3])
+            lay.cuts(VIA2, overlap(column, header.source_strap), VIA2_ENC, VIA2_ENC)
+    # header's well ring up to segment b's
+    above = headed["pmos"].ring
+    for side in header.ring_sides[2:]:
+        lay.rect(MET1, side[0], header.ring[3] - RING_WIDTH, side[2], above[1] + RING_WIDTH)
+
+    # pull-down left of the header, its gate on the header's, its drain up to gateb
+    finger = PULLDOWN_WIDTH / PULLDOWN_FINGERS
+    x1 = header.ring[0] - PULLDOWN_GAP - RING_SIDE_GAP - RING_WIDTH
+    pulldown = transistor_row(lay, "n", x1 - diff_length("n", PULLDOWN_FINGERS), header.diff[3] - finger,
+                              finger, PULLDOWN_FINGERS, tied=True)
+    bar = pulldown.bars[0]
+    pset = lay.rect(MET2, pulldown.rails[1][0], bar[1], header.rails[0][2], bar[3])
+    lay.label(MET2, "pset", (pset[0] + pset[2]) / 2, (pset[1] + pset[3]) / 2)
+    gate_bar = headed["gate_bar"]
+    (x0, x1), = columns(pulldown.diff[0], pulldown.diff[2], COLUMN_WIDTH, COLUMN_PITCH)
+    column = lay.rect(MET3, x0, pulldown.drain_strap[1], x1, gate_bar[3])
+    lay.cuts(VIA2, overlap(column, pulldown.drain_strap), VIA2_ENC, VIA2_ENC)
+    lay.rect(MET3, x0, gate_bar[1], gate_bar[0], gate_bar[3])
+
+    # feed resistor from the well ring (vdd) to vdrv
+    fy = fed["rail_bar"][1] + POLY_RES_CONTACT_GAP + POLY_RES_HEAD + 0.3
+    low, high = poly_resistor(lay, fx, fy, FEED_RES_WIDTH, FEED_RES_LENGTH)
+    tie_down(lay, low, MET3)
+    lay.rect(MET1, pmos.ring[2] - RING_WIDTH, high[1], high[0], high[3])
+
+    return {"pmos": pmos, "pulldown": pulldown, "vdrv": vdrv, "vdrvb": headed["rail_bar"],
+            "bottom": vdrv_bar[1], "left": pulldown.ring[0], "right": fx + FEED_RES_WIDTH}
+
+
+def damped_decap(lay, x, top, side, damp_width, riser_x, rail):
+    """MIM from x, its top edge at `top`, top plate up to the rail in met4, bottom plate to vss
+    through the damping resistor; returns the resistor's vss head."""
+    capm, plate, _ = mim(lay, x, top - side, side, side, LARGE_VIA_PITCH, below=DAMP_LANDING)
+    riser = lay.rect(MET4, riser_x, capm[3] - MIM_MET4_INSET - 1.0, riser_x + RISER_WIDTH, rail[3])
+    lay.cuts(VIA3, overlap(riser, rail), VIA3_ENC, VIA3_ENC)
+    dy = plate[1] + 0.4 - POLY_RES_CONTACT_GAP - DAMP_RES_LENGTH
+    low, high = poly_resistor(lay, x + (side - damp_width) / 2, dy, damp_width, DAMP_RES_LENGTH)
+    tie_down(lay, high, MET3)
+    return low
+
+
+def build_decaps(lay, driver, bypass):
+    top = min(driver["bottom"], min(p[1] for p in bypass["plates"])) - DECAP_GAP
+    # decap a under vdrv, decap b to its left under vdrvb
+    vdrv = driver["vdrv"]
+    x_a = vdrv[0] - DECAP_INSET
+    x_b = x_a - DECAP_GAP - DECAP_B_SIDE
+    vdrvb = driver["vdrvb"]
+    lows = [damped_decap(lay, x_a, top, DECAP_A_SIDE, DAMP_A_RES_WIDTH, vdrv[0], vdrv),
+            damped_decap(lay, x_b, top, DECAP_B_SIDE, DAMP_B_RES_WIDTH,
+                         (vdrvb[0] + vdrvb[2] - RISER_WIDTH) / 2, vdrvb)]
+
+    # damping resistors' vss heads to the left bypass plate
+    left = bypass["plates"][0]
+    trunk = lay.rect(MET2, left[0], min(low[1] for low in lows), left[0] + PLATE_GROW, (left[1] + left[3]) / 2)
+    lay.cuts(VIA2, overlap(trunk, left), VIA2_ENC, VIA2_ENC)
+    for low in lows:
+        lay.rect(MET2, left[0], low[1], low[0] + 1.0, low[3])
+        lay.cuts(VIA1, (low[0], low[1], low[0] + 1.0, low[3]), VIA1_END, VIA1_END)
+
+    # pull-down's ring to the left bypass plate
+    pulldown = driver["pulldown"]
+    ring_side = pulldown.ring_sides[2]
+    y0 = (pulldown.diff[1] + pulldown.diff[3] - STUB_WIDTH) / 2
+    plate_edge = left[2]
+    stub = lay.rect(MET2, plate_edge - PLATE_GROW, y0, ring_side[2], y0 + STUB_WIDTH)
+    lay.cuts(VIA1, overlap(stub, ring_side), VIA1_END, VIA1_END)
+    lay.cuts(VIA2, (plate_edge - PLATE_GROW, y0, plate_edge, y0 + STUB_WIDTH), VIA2_ENC, VIA2_ENC)
 
 
 # BANK
@@ -812,8 +954,9 @@ def build_divider(lay, bank, switches, bottom):
 def build():
     lay = Layout("pa_core")
     stack = build_stack(lay)
-    bypass = build_bypass(lay, stack)
-    driver = build_driver(lay, stack, bypass)
+    driver = build_driver(lay, stack)
+    bypass = build_bypass(lay, stack, max(stack["cascodes"][0].ring[2], driver["right"], -driver["left"]))
+    build_decaps(lay, driver, bypass)
     bank = build_bank(lay, stack, bypass)
     switches, drop = build_bank_switches(lay, stack, bypass, bank)
     vdd_line = build_buffers(lay, switches, drop)
@@ -845,10 +988,16 @@ def build():
     landing = stack["landing"]
     strap = lay.rect(MET5, -DRAIN_STRAP_WIDTH / 2, landing[1], DRAIN_STRAP_WIDTH / 2, bias_top + BLOCK_GAP)
     lay.label(MET5, "drain", 0, strap[3] - DRAIN_STRAP_WIDTH / 2)
-    mid = stack["mid"][0]
-    lay.label(MET3, "mid", (mid[0] + mid[2]) / 2, (mid[1] + mid[3]) / 2)
     pad = bypass["pads"][0]
     lay.label(MET3, "cg", (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
+
+    # mid strap on met5 from the switch's drains to the left edge, over the left bypass capacitor and
+    # away from the drain strap
+    bar = stack["mid_bar"]
+    edge = lay.cell.bounding_box()[0][0]
+    strap = lay.rect(MET5, edge, bar[3] - MID_STRAP_WIDTH, bar[2], bar[3])
+    lay.cuts(VIA4, bar, VIA4_ENC, VIA4_ENC)
+    lay.label(MET5, "mid", edge + MID_STRAP_WIDTH / 2, (strap[1] + strap[3]) / 2)
     return lay
 
 
