@@ -293,10 +293,26 @@ layout/pa_core.py.
 - Straps over half of each finger gave 539 fF of drain-to-mid coupling.
   Straps over a fifth of the finger (STRAP_SHARE) give 405 fF.
 
-The extracted drain carries 656 fF of wiring (405 fF of it to mid and
-149 fF to cg) against the schematic's 120 fF estimate, yet the extracted
-core gives more load power and efficiency than the schematic, because the
-shared drains cut the junction area that the schematic's ad and as assume.
+- The rows of the switch and driver segments first shared a tap-ring side,
+  but the rows differ in length, so two mcon arrays overlapped (ct.1_b).
+  The segments' rings now stand 0.63 um apart; the pfet rows' wells, then
+  0.27 um apart (nwell.2a), are joined by drawn well and met1 across the
+  gap.
+
+The extracted drain carries 752 fF of wiring (470 fF of it to mid and
+170 fF to cg), and the common node 1,031 fF (470 fF to the drain, 319 fF
+to cg, 217 fF to vss), of which the met5 strap to Lm adds 161 fF, 148 fF
+of it to the cascode gate's bypass under it. On the core bench (`signoff
+sim signoff/pa_core.toml core`, one corner a run, on Magic's own netlist)
+the extracted core gives 13.59, 9.53 and 16.46 dBm at tt, ss_hot and
+ff_cold, against 13.85, 9.82 and 16.71 dBm on the schematic (the same runs
+with --schematic). Single capacitors added to the schematic at ss_hot put
+the loss on the cascode's drain-to-mid coupling (470 fF: -0.22 dB) and on
+segment b's gate wiring (its 210 fF, added to vss: -0.18 dB), against
+-0.03 dB for 550 fF from mid to vss; the shared drains' smaller junction
+areas give part of it back. Straps over a tenth of the finger instead of a
+fifth cut drain-to-mid only to 421 fF, about 0.02 dB at the same test's
+slope, so STRAP_SHARE stays at a fifth.
 
 Code changes settle through the RFC
 -----------------------------------

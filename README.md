@@ -190,10 +190,10 @@ sweep`, `make calmap` and `make records`.
 | `make records` | also the stage's supply-modulation curve on the model (doc/supply_modulation.csv and .png) and the drain and gate waveforms at the calibrated code (doc/waveforms.png) |
 | `make tables` | regenerates the gm/ID, inverter delay and Ron·Cout tables in sizing/tables/ |
 
-pa_core's layout (doc/pa_core_layout.png, 151,550 um2) is clean in Magic
+pa_core's layout (doc/pa_core_layout.png, 147,685 um2) is clean in Magic
 and KLayout DRC and matches in netgen LVS (`signoff run
 signoff/pa_core.toml`). Magic's extraction holds every finger as its own
-instance, 631 in all, which ngspice runs about 15 times slower than one
+instance, 740 in all, which ngspice runs about 15 times slower than one
 instance a device. The whole-circuit runs therefore take the same
 extraction with each transistor's parallel fingers merged
 (layout/merge_fingers.py), which at tt gives 0.05 dB less load power and
