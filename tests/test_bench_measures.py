@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
@@ -9,6 +10,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sizing"))
+
+import kit  # noqa: E402
+
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
@@ -99,11 +104,9 @@ class Run(NamedTuple):
 
 # DECK AND RUN
 
-def kit():
+def kit_lines():
     """The kit's models at tt and its standard cells, from PDK_ROOT."""
-    root = Path(os.environ["PDK_ROOT"]) / "sky130A"
-    return [f".lib {root}/libs.tech/combined/sky130.lib.spice tt",
-            f".include {root}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+    return [f".lib {kit.models()} tt", f".include {kit.standard_cells()}"]
 
 
 def inline(text):
@@ -119,7 +122,7 @@ def deck(bench, standins, edits):
     for name, old, new in edits:
         assert old in texts[name], f"{name} has no {old!r}"
         texts[name] = texts[name].replace(old, new)
-    models = kit() if bench in KIT_BENCHES else []
+    models = kit_lines() if bench in KIT_BENCHES else []
     return "\n".join([title, PARAMETERS, *models, *texts.values(), inline(body)])
 
 

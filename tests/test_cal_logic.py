@@ -1,5 +1,6 @@
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -7,6 +8,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sizing"))
+
+import kit  # noqa: E402
+
 DECK = ROOT / "tests" / "cases" / "cal_logic_smoke.sp"
 TRACE = "cal_logic_smoke.txt"
 INCLUDE_FROM_ROOT = re.compile(r"^\.include \$ROOT/(\S+)[ \t]*$", re.MULTILINE)
@@ -39,8 +44,11 @@ def rising_edge(k):
 # DECK AND TRACE
 
 def flatten(text):
-    """Inline the project's includes and put the project root for $ROOT, which ngspice leaves as is."""
+    """Inline the project's includes, and put the project root for $ROOT and the kit's folder for
+    $PDK_ROOT, which ngspice leaves as they are."""
     text = INCLUDE_FROM_ROOT.sub(lambda match: flatten((ROOT / match.group(1)).read_text()), text)
+    if "$PDK_ROOT" in text:
+        text = text.replace("$PDK_ROOT", str(kit.root().parent))
     return text.replace("$ROOT", str(ROOT))
 
 
@@ -185,3 +193,14 @@ def test_garbled_trace_fails(tmp_path):
 def test_missing_trace_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_trace(tmp_path / TRACE)
+
+
+# KIT
+
+def test_smoke_deck_takes_the_kit_from_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "sky130A").mkdir()
+    assert f".lib {tmp_path}/sky130A/libs.tech/combined/sky130.lib.spice tt\n" in variant(1.8, True)
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        variant(1.8, True)

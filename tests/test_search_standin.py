@@ -15,7 +15,9 @@ POST = ROOT / "benches" / "search_post.py"
 STANDIN = ROOT / "tests" / "cases" / "standin_classe_pa.sp"
 
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "sizing"))
 
+import kit  # noqa: E402
 import rawfile  # noqa: E402
 
 # What a hand run adds to the committed bench, and the ngspice set-up of the sign-off runs
@@ -54,7 +56,7 @@ def deck(edits):
     for line in INCLUDES:
         assert line in body, f"the bench has no {line!r}"
         body = body.replace(line, "")
-    models = f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    models = f".lib {kit.models()} tt"
     return "\n".join([title, PARAMETERS, models, standin, body])
 
 
