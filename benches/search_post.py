@@ -18,8 +18,8 @@ SEARCH_CODES = 15
 POINTS_PER_PERIOD = 200
 # The two halves of a slot that has settled agree within this
 HALVES_AGREE_DB = 0.01
-# Code that the search keeps at tt in signoff run signoff/classe_pa.toml, with pa_core extracted
-TT_KEPT_CODE = 0
+# Code that cal_fsm applies while rst_n is low
+RESET_CODE = 0
 # The thin switch conducts above this gate voltage
 SWITCH_THRESHOLD = 0.5
 # The thin switch is a fixed resistance once its gate is within 10% of its highest level, so the
@@ -314,6 +314,8 @@ def figures(vectors, table):
         what = f"the slot after the clk edge at {ns(edge)}"
         check_inside_run(vectors, start, start + WINDOW, what)
         code = applied_code(vectors, start, start + WINDOW, what)
+        if edge == before[-1] and code != RESET_CODE:
+            raise MeasurementError(f"{what}, before rst_n's release, holds code {code}, not the reset code {RESET_CODE}")
         if code in slot_powers:
             raise MeasurementError(f"code {code} is applied a second time, in {what}")
         slot_powers[code] = settled_slot_power(vectors, start, code)
@@ -348,7 +350,8 @@ def figures(vectors, table):
     for figure, prefix in STRESS.items():
         yield figure, peak(vectors, prefix, start, stop)
     yield "cal_error_db", dbm(slot_powers[best_code]) - dbm(pout)
-    yield "cal_gain_db", dbm(pout) - dbm(slot_powers[TT_KEPT_CODE])
+    # the reset code's slot of this run, read in reset before the search starts
+    yield "cal_gain_over_reset_db", dbm(pout) - dbm(slot_powers[RESET_CODE])
 
     # Stack in the final window
     duty, cg_mean = conduction(vectors, "vcg", start, stop)

@@ -15,8 +15,7 @@ import search_post  # noqa: E402
 import sweep  # noqa: E402
 
 CORNER = "tt"
-# the code that the search keeps at tt
-CODE = search_post.TT_KEPT_CODE
+CODE = search_post.RESET_CODE
 PERIODS = 3
 WORK = ROOT / "build" / "waveforms"
 
@@ -55,7 +54,7 @@ def plot(moments, drain, gate, path):
     axis.set(xlabel=f"time from {1e9 * sweep.WINDOW_START:.0f} ns (ps)", ylabel="voltage (V)")
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
-    figure.suptitle(f"sizing/waveforms.py: transistor run at {CORNER}, code {CODE} forced, the code the search keeps there\n"
+    figure.suptitle(f"sizing/waveforms.py: transistor run at {CORNER}, code {CODE} forced, the reset code\n"
                     f"{sweep.VIEW}", fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=72)
@@ -63,7 +62,7 @@ def plot(moments, drain, gate, path):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description="Drain and switch-gate waveforms at the kept code at tt.")
+    parser = argparse.ArgumentParser(description="Drain and switch-gate waveforms at the reset code at tt.")
     parser.add_argument("--work", default=str(WORK))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     options = parser.parse_args(arguments)

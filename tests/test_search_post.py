@@ -108,15 +108,16 @@ def breakpoints(stop):
 
 def search_run(slot_dbm=SLOT_DBM, codes=range(1, 16), cal_code=6, final_amplitude=None, done_edge=16,
                stop=STOP, harmonics=(0.0, 0.0), stress=STRESS_PEAKS, inverted_clock=False, swapped_reset=False,
-               tail=None, mid=MID, logic_delay=LOGIC_DELAY):
-    """Vectors of a search whose code k holds load power slot_dbm[k] in its slot, and a filler elsewhere.
+               tail=None, mid=MID, logic_delay=LOGIC_DELAY, reset_code=0):
+    """Vectors of a search whose code k holds load power slot_dbm[k] in its slot, and a filler elsewhere;
+    reset_code is on the bits from the start until the first edge after the release.
     tail is (k, fraction): the amplitude in slot k starts that fraction high and falls linearly to its value."""
     if final_amplitude is None:
         final_amplitude = amplitude(slot_dbm[cal_code])
     done = rising_edge(done_edge) + logic_delay if done_edge else None
-    # each slot starts at its code edge, logic_delay after the clk edge; code 0 holds from reset
+    # each slot starts at its code edge, logic_delay after the clk edge; the reset code holds from reset
     windows = [(rising_edge(k) + (logic_delay if k else 0) + SLOT_DELAY, amplitude(slot_dbm[code]))
-               for k, code in enumerate((0, *codes))]
+               for k, code in enumerate((reset_code, *codes))]
     if done:
         windows.append((done + FINAL_DELAY, final_amplitude))
     final_start = done + FINAL_DELAY if done else stop
@@ -154,7 +155,8 @@ def search_run(slot_dbm=SLOT_DBM, codes=range(1, 16), cal_code=6, final_amplitud
                "rst_n": logic(time, supply, 0 if swapped_reset else 1, reset_changes),
                "done": logic(time, supply, 0, [(done, 1)] if done else [])}
     for bit in range(4):
-        vectors[f"b{bit}"] = logic(time, supply, 0, [(when, (code >> bit) & 1) for when, code in schedule])
+        vectors[f"b{bit}"] = logic(time, supply, (reset_code >> bit) & 1,
+                                   [(when, (code >> bit) & 1) for when, code in schedule])
 
     # Power drawn during the search differs from the final window's
     settled = time >= final_start - 1e-9
@@ -304,7 +306,7 @@ def test_planned_output_order(tmp_path):
                      + ["best_code", "best_slot_dbm", "codes_won", "vds_hv_search_v", "vdg_hv_search_v",
                         "cal_code", "pout_dbm", "h2_dbc", "h3_dbc", "drain_eff_pct",
                         "total_power_mw", "vds_hv_v", "vdg_hv_v", "vds_sw_v", "vdg_sw_v", "cal_error_db",
-                        "cal_gain_db", "cg_ripple_v", "cg_mean_on_v", "cascode_vds_at_current_peak_v",
+                        "cal_gain_over_reset_db", "cg_ripple_v", "cg_mean_on_v", "cascode_vds_at_current_peak_v",
                         "cascode_vth_at_current_peak_v", "cascode_overdrive_at_current_peak_v", "vdd_ripple_v",
                         "vdrain_turn_on_v", "gate_duty_pct"])
 
@@ -330,8 +332,33 @@ def test_current_peak_later_in_the_period(tmp_path):
 
 
 def test_planned_calibration_gain(planned):
-    # code 6 kept, code 0 six codes from the peak
-    assert planned["cal_gain_db"] == pytest.approx(1.8, abs=0.005)
+    # code 6 kept, the reset code 0 six codes from the peak: 0.05 dB times 36
+    assert planned["cal_gain_over_reset_db"] == pytest.approx(1.8, abs=0.005)
+
+
+@pytest.mark.parametrize("reset_dbm, final_dbm, gain", [(12.9, 13.5, 0.6), (13.5, 12.9, -0.6), (11.0, 13.5, 2.5)])
+def test_calibration_gain_over_the_reset_slot_of_the_run(tmp_path, reset_dbm, final_dbm, gain):
+    # the reset code's slot moves and the final window with it, in both orders
+    slot_dbm = {**SLOT_DBM, 0: reset_dbm}
+    figures = measured(tmp_path, search_run(slot_dbm=slot_dbm, final_amplitude=amplitude(final_dbm)))
+    assert figures["pout_code0_dbm"] == pytest.approx(reset_dbm, abs=0.01)
+    assert figures["cal_gain_over_reset_db"] == pytest.approx(gain, abs=0.005)
+
+
+def test_calibration_gain_reads_no_other_code(tmp_path):
+    # code 0 worth 0.5 dB more than the plan: the gain falls by exactly that
+    slot_dbm = {**SLOT_DBM, 0: SLOT_DBM[0] + 0.5}
+    figures = measured(tmp_path, search_run(slot_dbm=slot_dbm))
+    assert figures["cal_gain_over_reset_db"] == pytest.approx(1.3, abs=0.005)
+    assert figures["cal_error_db"] == pytest.approx(0, abs=2e-3)
+
+
+def test_reset_slot_with_another_code(tmp_path):
+    codes = [1, 2, 0, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15]
+    stderr, figures = failed_on(tmp_path, search_run(codes=codes, reset_code=3))
+    assert "holds code 3, not the reset code 0" in stderr
+    assert not any(name.startswith("pout_code") for name in figures)
+    assert "cal_gain_over_reset_db" not in figures
 
 
 def test_planned_codes_won(planned):
@@ -454,6 +481,7 @@ def test_done_never_rises(tmp_path):
     assert figures["best_code"] == 6
     assert "done never rises" in stderr
     assert "pout_dbm" not in figures
+    assert "cal_gain_over_reset_db" not in figures
 
 
 def test_final_window_past_the_end_of_the_run(tmp_path):

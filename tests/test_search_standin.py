@@ -129,7 +129,7 @@ def test_calibrated_code(planned):
     assert planned["pout_dbm"] == pytest.approx(9.7071, abs=0.005)
     # 1.03 V against 1.01 V, and 1.01 V against code 0's 1 V
     assert planned["cal_error_db"] == pytest.approx(0.1703, abs=0.003)
-    assert planned["cal_gain_db"] == pytest.approx(0.0864, abs=0.003)
+    assert planned["cal_gain_over_reset_db"] == pytest.approx(0.0864, abs=0.003)
 
 
 def test_harmonics_at_the_load(planned):
