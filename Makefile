@@ -2,6 +2,10 @@ CONFIG := signoff/classe_pa.toml
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := loop startup compare sample pick search
 CROSSING_CORNERS := ss_cold_low,ff_hot_low,ff_passives_high,ss_passives_low
+CROSSING_JOBS := 6
+CROSSING_NEEDS := logic layout
+CROSSING_OUT := build/crossings
+CROSSING_DOC := doc/crossings.rst
 PYTHON ?= python3
 
 .PHONY: all logic layout flow model model-fit sim sweep tables test crossings calmap records clean
@@ -63,12 +67,14 @@ model-fit: layout
 tables:
 	$(PYTHON) sizing/tables.py
 
-crossings: all
+crossings: $(CROSSING_NEEDS)
 	@echo "make crossings: each block's shortest bench at four crossings of the ranges, about 25 CPU-minutes on 6 cores"
-# A missed or unmeasured row is a result to record, so the table is written whatever signoff sim returns.
-	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 6 --out build/crossings
-	$(PYTHON) sizing/crossings.py build/crossings/spec $(CROSSING_CORNERS) "signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)" > build/crossings.rst
-	mv build/crossings.rst doc/crossings.rst
+# A missed row is a result to record, so signoff sim's status 1 goes on to the table; the table fails
+# on a row that a crashed or silent run left unmeasured, and any other status stops here.
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out $(CROSSING_OUT); \
+	status=$$?; test $$status -le 1 || { echo "make crossings: signoff sim exited with status $$status" >&2; exit $$status; }
+	$(PYTHON) sizing/crossings.py $(CROSSING_OUT)/spec $(CROSSING_CORNERS) "signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)" > $(CROSSING_OUT)/crossings.rst
+	mv $(CROSSING_OUT)/crossings.rst $(CROSSING_DOC)
 
 # The model's calibration over the supply and temperature grid at tt, one folder a point under
 # build/calmap; about 10 CPU-minutes on 3 workers. The plots need matplotlib in PYTHON.

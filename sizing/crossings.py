@@ -51,7 +51,10 @@ def values(path, corners):
         line = table.setdefault(record["row"], {"unit": record["unit"], "netlist": set()})
         line[record["where"]] = record["value"]
         line["netlist"].add(record["netlist"])
-    return [[row, line["unit"], *(line.get(corner, "") for corner in corners), ", ".join(sorted(line["netlist"]))]
+    for row, line in table.items():
+        if absent := [corner for corner in corners if not line.get(corner)]:
+            raise TableError(f"{path}: {row} has no value at {', '.join(absent)}")
+    return [[row, line["unit"], *(line[corner] for corner in corners), ", ".join(sorted(line["netlist"]))]
             for row, line in table.items()]
 
 
@@ -62,10 +65,17 @@ def verdicts(path):
     # an escaped pipe inside a cell stays escaped, which reStructuredText reads as a literal pipe
     split = lambda line: [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
     header = split(lines[0])
+    if "Status" not in header:
+        raise TableError(f"{path} has no column Status")
     rows = [split(line) for line in lines[2:]]
     for cells in rows:
         if len(cells) != len(header):
             raise TableError(f"{path}: a row of {len(cells)} cells under {len(header)} columns")
+    # a run that crashed or printed no figure leaves its row unmeasured; a missed row is a result
+    unmeasured = [cells[0] for cells in rows if cells[header.index("Status")].startswith("not measured")]
+    if unmeasured:
+        raise TableError(f"{path}: not measured at every crossing, as a run crashed or printed no figure: "
+                         + "; ".join(unmeasured))
     return header, rows
 
 
