@@ -57,7 +57,7 @@ sim: all
 	signoff sim $(CONFIG) search --corner tt
 
 sweep: layout
-	@echo "make sweep: every code at tt, ss_hot and ff_cold with the extracted core, about 10 CPU-minutes on 3 workers"
+	@echo "make sweep: every code at tt, ss_hot and ff_cold with the extracted core through signoff sim, about 10 CPU-minutes on 3 workers"
 	$(PYTHON) sizing/sweep.py
 
 # The model's free constants, fitted across the corner runs of make sweep; writes sizing/model_fit.json.

@@ -1,11 +1,9 @@
 import argparse
+import csv
 import os
 import re
 import subprocess
 import sys
-import tempfile
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,162 +14,51 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rawfile  # noqa: E402
 import search_post  # noqa: E402
 
-CONFIG = ROOT / "signoff" / "classe_pa.toml"
-LIMITS = ROOT / "signoff" / "classe_pa.limits.toml"
+CONFIG = "benches/sweep.toml"
+BENCH = "sweep"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CODES = range(16)
-# The RFC current settles in about 10 ns and the input bias in well under 100 ns from a DC start.
+# The window of the bench's 24 RF periods opens here
 WINDOW_START = 60e-9
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+TOP = ROOT / "cells" / "classe_pa.sp"
+MID = ROOT / "cells" / "pa_mid.sp"
+PROBED = ROOT / "build" / "sweep" / "classe_pa_probed.sp"
+WORK = ROOT / "build" / "sweep" / "signoff"
 # The output network's instance in classe_pa, which gets a 0 V source in series at its drain
 OUTPUT_NETWORK = re.compile(r"^(xout) drain (.*pa_outnet)$", re.MULTILINE)
-TROUBLE = re.compile(r"^\s*error\b|singular matrix|timestep too small", re.MULTILINE | re.IGNORECASE)
+# pa_mid's DC block
+DC_BLOCK = re.compile(r"^xcb\s+\S+\s+\S+\s+(sky130_fd_pr__cap_mim\w*\s.*)$", re.MULTILINE)
+FIGURES = ("pout_dbm", "drain_eff_pct", "h2_dbc", "h3_dbc", "vdrain_peak_v", "vdrain_turn_on_v",
+           "drain_capacitance_pf", "cb_pf")
+# signoff's rows that record the figures, in benches/sweep.toml
+ROW_PREFIX = "sweep_"
 # pa_core is swept as its extracted layout, the rest of the power chain as schematics
 VIEW = "pa_core extracted with its fingers merged, other cells schematic"
-
-DECK = """sweep point: {corner}, code {code}
-{models}
-* At ngspice's default reltol of 1e-3 load power scatters by 0.09 dB from
-* one RF period to the next at ff_cold and a slot's halves by 0.02 dB; at
-* 3e-4, by 0.011 and 0.002 dB, as in the search bench.
-.option seed=1 reltol=3e-4
-.temp {temp}
-.param vdd={vdd} vpa={vpa}
-{cells}
-
-* FORCED CODE
-* Stands in for the calibration machine: the code from sources through
-* about the output resistance of its kit buffers, load and done low.
-.subckt cal_logic clk rst_n better b0 b1 b2 b3 load done vdd vss
-{bits}
-vload load vss 0
-vdone done vss 0
-.ends cal_logic
-
-* SUPPLIES
-vdds vdd_src 0 {{vdd}}
-ldd vdd_src vdd_l 1n
-rdd vdd_l vdd_pin 0.2
-vpas vpa_src 0 {{vpa}}
-lpa vpa_src vpa_l 1n
-rpa vpa_l vpa_pin 0.2
-
-* RFC AND DRAIN PAD
-vrfc vpa_pin rfc_top 0
-lrfc rfc_top rfc_mid 100n
-rrfc rfc_mid drain_board 0.5
-lbond_drain drain_board drain_die 1n
-cpad_drain drain_die 0 150f
-
-* RF DRIVE
-vrf rf_src 0 sin(0 0.632 2.44g)
-rrf rf_src rf_in 50
-
-* CLOCK AND RESET
-* The clock stays high, so the comparator stays in reset.
-vclk n_clk 0 {{vdd}}
-vrst n_rst 0 0
-
-* AMPLIFIER
-xdut rf_in rf_out drain_die vdd_pin 0 n_clk n_rst n_done n_b0 n_b1 n_b2 n_b3 classe_pa
-
-* OUTPUT PAD AND LOAD
-cpad_out rf_out 0 150f
-lbond_out rf_out rf_load 1n
-rload rf_load 0 50
-
-.tran 5p {stop} 0 10p
-.control
-save v(rf_load) v(vpa_pin) i(vrfc) i(v.xdut.vnet) v(drain_die) v(xdut.gate)
-run
-let vout = v(rf_load)
-let prfc = v(vpa_pin) * i(vrfc)
-let charging = i(vrfc) - i(v.xdut.vnet)
-let vdrain = v(drain_die)
-let vgate = v(xdut.gate)
-write point.raw vout prfc charging vdrain vgate
-.endc
-.end
-"""
+SCHEMATIC_VIEW = "every cell schematic"
 
 
 class SweepError(Exception):
     pass
 
 
-# DECK
+# BENCH INPUTS
 
-def kit_models(process, res, cap):
-    """The kit's section for the process, with the resistor and MIM corner swapped in."""
-    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    text = (folder / "sky130.lib.spice").read_text()
-    section = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    if not section:
-        raise SweepError(f"the kit's library has no section {process}")
-    lines = []
-    for line in section[1].splitlines():
-        if line.startswith(".include "):
-            lines.append(f".include {folder / line.split()[1]}")
-        elif line.startswith(".param "):
-            lines.append(line)
-    text = "\n".join(lines)
-    # The kit pairs its passive corners with typical transistors only, so the corner's files are named here.
-    passive = {"typ": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
-    for old, new in (("res_nom", f"res_{passive[res][0]}"), ("cap_nom", f"cap_{passive[cap][0]}"),
-                     ("res_typical__cap_typical", f"res_{passive[res][1]}__cap_{passive[cap][1]}")):
-        if old not in text:
-            raise SweepError(f"section {process} of the kit's library names no {old}")
-        text = text.replace(old, new)
-    return text
-
-
-def corner_table(name):
-    for corner in tomllib.loads(LIMITS.read_text())["corner"]:
-        if corner["name"] == name:
-            return corner
-    raise SweepError(f"{LIMITS.name} has no corner {name}")
-
-
-def kit_cell(name):
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    found = re.search(rf"^\.subckt {name} .*?^\.ends", library.read_text(), re.S | re.M | re.I)
-    if not found:
-        raise SweepError(f"the kit's cell library has no {name}")
-    return found[0]
-
-
-def leaf_cells():
-    """The leaf cells as the sign-off configuration lists them, a drawn one as the netlist that the
-    whole-circuit runs take, each with its includes dropped."""
-    config = tomllib.loads(CONFIG.read_text())
-    netlists = {cell["name"]: ROOT / cell["extracted"] for cell in config.get("cell", []) if "extracted" in cell}
-    texts = []
-    for name in config["library"]["cells"]:
-        path = netlists.get(name, ROOT / "cells" / f"{name}.sp")
-        if not path.exists():
-            raise SweepError(f"{path} is missing: run make layout first")
-        texts.append(re.sub(r"(?m)^\.include .*$", "", path.read_text()))
-    return texts
-
-
-def cells_text():
-    """The amplifier's cells as the sign-off configuration lists them, the top level and the coil model."""
-    # the deck includes the coil model itself, once, by its whole path
-    texts = [*leaf_cells(), re.sub(r"(?m)^\.include .*$", "", (ROOT / "cells" / "classe_pa.sp").read_text())]
-    # vnet reads the current from the drain node into the output network
-    texts[-1], found = OUTPUT_NETWORK.subn(r"\1 network_in \2\nvnet drain network_in 0", texts[-1])
+def probed_top(top_text, mid_text):
+    """classe_pa with vnet in series with the output network's drain, and pa_mid's DC block alone as
+    cb_replica."""
+    text, found = OUTPUT_NETWORK.subn(r"\1 network_in \2\nvnet drain network_in 0", top_text)
     if found != 1:
         raise SweepError("classe_pa has no single line 'xout drain ... pa_outnet'")
-    return "\n".join([f".include {ROOT / 'models' / 'coil.sp'}", kit_cell("sky130_fd_sc_hd__clkbuf_4"), *texts])
+    blocks = DC_BLOCK.findall(mid_text)
+    if len(blocks) != 1:
+        raise SweepError(f"pa_mid has {len(blocks)} lines 'xcb ... sky130_fd_pr__cap_mim...', not one")
+    return "\n".join(["* written by sizing/sweep.py from cells/classe_pa.sp and cells/pa_mid.sp", text.strip(),
+                      "", ".subckt cb_replica top vss", f"xcb top vss {blocks[0].strip()}", ".ends cb_replica", ""])
 
 
-def deck(corner, code, stop):
-    table = corner_table(corner)
-    bits = "\n".join(f"vcode{bit} code{bit} vss {{vdd*{(code >> bit) & 1}}}\nrcode{bit} code{bit} b{bit} 300"
-                     for bit in range(4))
-    models = kit_models(table["process"], table.get("res", "typ"), table.get("cap", "typ"))
-    return DECK.format(corner=corner, code=code, models=models, temp=table["temp"], vdd=table["vdd"],
-                       vpa=table["params"]["vpa"], cells=cells_text(), bits=bits, stop=f"{stop:.4g}")
+def write_probed_top():
+    PROBED.parent.mkdir(parents=True, exist_ok=True)
+    PROBED.write_text(probed_top(TOP.read_text(), MID.read_text()))
 
 
 # MEASURES
@@ -202,6 +89,7 @@ def drain_capacitance(vectors, start, stop):
 
 def point_figures(vectors, start, code):
     stop = start + search_post.WINDOW
+    search_post.check_inside_run(vectors, start, stop, f"code {code}'s window")
     power = search_post.settled_slot_power(vectors, start, code)
     return {
         "pout_dbm": search_post.dbm(power),
@@ -210,92 +98,139 @@ def point_figures(vectors, start, code):
         "h3_dbc": search_post.harmonic_dbc(vectors, start, 3),
         "vdrain_peak_v": search_post.peak(vectors, "vdrain", start, stop),
         "vdrain_turn_on_v": search_post.turn_on_drain(vectors, start, stop),
+        "drain_capacitance_pf": 1e12 * drain_capacitance(vectors, start, stop),
     }
+
+
+def post(environment):
+    """The bench's figures from the run folder that signoff names."""
+    for name in ("SIGNOFF_DIR", "SIGNOFF_CODE"):
+        if name not in environment:
+            raise SweepError(f"{name} is not set: the post runs under signoff sim with --at code=N")
+    code = float(environment["SIGNOFF_CODE"])
+    if code not in CODES:
+        raise SweepError(f"code {environment['SIGNOFF_CODE']} is no bank code")
+    vectors = rawfile.read(Path(environment["SIGNOFF_DIR"]) / "point.raw")
+    missing = [name for name in ("time", "vout", "prfc", "charging", "vdrain", "vgate") if name not in vectors]
+    if missing:
+        raise SweepError(f"the run wrote no vector {', '.join(missing)}")
+    return point_figures(vectors, WINDOW_START, int(code))
 
 
 # RUNS
 
-def run_point(corner, code, folder):
-    folder.mkdir(parents=True)
-    stop = WINDOW_START + search_post.WINDOW + 0.2e-9
-    (folder / ".spiceinit").write_text(SPICE_INIT)
-    (folder / "point.sp").write_text(deck(corner, code, stop))
-    done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    (folder / "point.log").write_text(log)
-    trouble = TROUBLE.search(log)
-    if done.returncode or trouble:
-        raise SweepError(f"ngspice failed at {corner}, code {code}: see {folder / 'point.log'}")
-    vectors = rawfile.read(folder / "point.raw")
+def command(corners, codes, out, schematic=False, jobs=3):
+    """signoff sim over the corners and codes; signoff writes every corner's header."""
+    return (["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(corners),
+             "--at", "code=" + ",".join(str(code) for code in codes), "-j", str(jobs), "--out", str(out)]
+            + ["--schematic"] * schematic)
+
+
+def read_values(path, corners, codes):
+    """{(corner, code): {figure: value}} from signoff's values.csv; every figure at every point."""
     try:
-        row = {"code": code, **point_figures(vectors, WINDOW_START, code)}
-    except search_post.MeasurementError as error:
-        raise SweepError(f"{corner}: {error}") from None
-    if code == 0 and corner == "tt":
-        row["drain_capacitance_f"] = drain_capacitance(vectors, WINDOW_START, WINDOW_START + search_post.WINDOW)
-    return corner, row
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise SweepError(f"cannot read {path}: {error}") from None
+    if not records or not {"row", "where", "value"} <= set(records[0]):
+        raise SweepError(f"{path} holds no rows with columns row, where and value")
+    points = {(corner, code): {} for corner in corners for code in codes}
+    for record in records:
+        if not record["row"].startswith(ROW_PREFIX):
+            continue
+        figure = record["row"].removeprefix(ROW_PREFIX)
+        found = re.fullmatch(r"(\w+) code=([0-9.]+)", record["where"])
+        if figure not in FIGURES or not found:
+            raise SweepError(f"{path}: {record['row']} at {record['where']!r} is no figure of the sweep")
+        point = (found[1], int(float(found[2])))
+        if point not in points or float(found[2]) != point[1]:
+            raise SweepError(f"{path}: {record['where']} is not among the corners and codes that were asked for")
+        if figure in points[point]:
+            raise SweepError(f"{path}: {figure} at {record['where']} appears twice")
+        try:
+            value = float(record["value"])
+        except ValueError:
+            raise SweepError(f"{path}: {figure} at {record['where']} is {record['value']!r}") from None
+        if not np.isfinite(value):
+            raise SweepError(f"{path}: {figure} at {record['where']} is {record['value']}")
+        points[point][figure] = value
+    for (corner, code), figures in points.items():
+        if missing := [figure for figure in FIGURES if figure not in figures]:
+            raise SweepError(f"{path}: no {', '.join(missing)} at {corner}, code {code}")
+    return points
 
 
-def plot(results, path):
+def simulate(corners, codes, out, schematic=False, jobs=3):
+    write_probed_top()
+    done = subprocess.run(command(corners, codes, out, schematic, jobs), cwd=ROOT)
+    if done.returncode:
+        raise SweepError(f"signoff sim exited with status {done.returncode}")
+    return read_values(Path(out) / "spec" / "values.csv", corners, codes)
+
+
+# RECORD
+
+def plot(results, path, view):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(1, 2, figsize=(7, 2.8))
     for corner in CORNERS:
-        rows = results[corner]
-        axes[0].plot([row["code"] for row in rows], [row["pout_dbm"] for row in rows], marker=".", label=corner)
-        axes[1].plot([row["code"] for row in rows], [row["drain_eff_pct"] for row in rows], marker=".", label=corner)
+        points = [results[(corner, code)] for code in CODES]
+        axes[0].plot(CODES, [point["pout_dbm"] for point in points], marker=".", label=corner)
+        axes[1].plot(CODES, [point["drain_eff_pct"] for point in points], marker=".", label=corner)
     axes[0].set(xlabel="bank code", ylabel="load power (dBm)")
     axes[1].set(xlabel="bank code", ylabel="drain efficiency (%)")
     axes[0].legend(fontsize=7)
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle(f"{VIEW}, codes forced, sizing/sweep.py", fontsize=8)
+    figure.suptitle(f"{view}, codes forced, sizing/sweep.py", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=72)
 
 
-def write_csv(path, corner, rows, capacitance):
-    table = corner_table(corner)
-    columns = ["code", "pout_dbm", "drain_eff_pct", "h2_dbc", "h3_dbc", "vdrain_peak_v", "vdrain_turn_on_v"]
-    lines = [f"# generated by sizing/sweep.py: {corner} ({table['process']}, vdd {table['vdd']} V, "
-             f"vpa {table['params']['vpa']} V, {table['temp']} C), {VIEW}, codes forced from sources, "
-             f"window of {search_post.PERIODS} RF periods from {WINDOW_START * 1e9:.0f} ns"]
-    if capacitance is not None:
-        lines.append(f"# code 0 drain capacitance, charge over the off-interval: {capacitance * 1e15:.0f} fF")
-    lines.append(",".join(columns))
-    lines += [",".join(f"{row[key]:.4g}" for key in columns) for row in rows]
+def write_csv(path, corner, results, view):
+    columns = ["code", *FIGURES]
+    lines = [f"# generated by sizing/sweep.py through signoff sim {CONFIG} {BENCH} at {corner} as signoff defines it, "
+             f"{view}, codes forced from sources, window of {search_post.PERIODS} RF periods from "
+             f"{WINDOW_START * 1e9:.0f} ns; cb_pf is pa_mid's DC block at the corner's MIM",
+             ",".join(columns)]
+    lines += [",".join([str(code), *(f"{results[(corner, code)][figure]:.4g}" for figure in FIGURES)]) for code in CODES]
     path.write_text("\n".join(lines) + "\n")
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Load power, drain efficiency, harmonics and drain voltages "
-                                     "against every bank code at tt, ss_hot and ff_cold, codes forced; code 0's "
-                                     "drain capacitance at tt")
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Load power, drain efficiency, harmonics, drain voltages, drain "
+                                     "capacitance and Cb against every bank code at tt, ss_hot and ff_cold, "
+                                     "codes forced, through signoff sim")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default=str(ROOT / "doc"))
-    options = parser.parse_args()
-    out = Path(options.out)
-    points = [(corner, code) for corner in CORNERS for code in CODES]
+    parser.add_argument("--schematic", action="store_true", help="pa_core as its schematic, not its extraction")
+    parser.add_argument("--post", action="store_true", help="the bench's figures, in a run of signoff sim")
+    options = parser.parse_args(arguments)
     try:
-        with tempfile.TemporaryDirectory() as scratch, ThreadPoolExecutor(options.jobs) as pool:
-            done = list(pool.map(lambda point: run_point(*point, Path(scratch) / f"{point[0]}_{point[1]}"), points))
-    except (SweepError, rawfile.RawFileError) as error:
+        if options.post:
+            for name, value in post(os.environ).items():
+                print(f"{name} = {value:.6g}")
+            return 0
+        view = SCHEMATIC_VIEW if options.schematic else VIEW
+        results = simulate(CORNERS, CODES, WORK, options.schematic, options.jobs)
+        out = Path(options.out)
+        for corner in CORNERS:
+            write_csv(out / f"sweep_{corner}.csv", corner, results, view)
+            best = max(CODES, key=lambda code: results[(corner, code)]["pout_dbm"])
+            print(f"{corner}: best code {best} at {results[(corner, best)]['pout_dbm']:.2f} dBm, "
+                  f"code 0 {results[(corner, 0)]['pout_dbm']:.2f} dBm, code 15 {results[(corner, 15)]['pout_dbm']:.2f} dBm, "
+                  f"Cb {results[(corner, 0)]['cb_pf']:.2f} pF")
+        print(f"code 0 drain capacitance at tt: {results[('tt', 0)]['drain_capacitance_pf']:.3f} pF")
+        plot(results, out / "sweep.png", view)
+    except (SweepError, search_post.MeasurementError, rawfile.RawFileError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
-    results = {corner: [row for name, row in done if name == corner] for corner in CORNERS}
-    capacitance = results["tt"][0]["drain_capacitance_f"]
-    for corner in CORNERS:
-        write_csv(out / f"sweep_{corner}.csv", corner, results[corner], capacitance if corner == "tt" else None)
-        best = max(results[corner], key=lambda row: row["pout_dbm"])
-        print(f"{corner}: best code {best['code']} at {best['pout_dbm']:.2f} dBm, "
-              f"code 0 {results[corner][0]['pout_dbm']:.2f} dBm, code 15 {results[corner][-1]['pout_dbm']:.2f} dBm")
-    print(f"code 0 drain capacitance at tt: {capacitance * 1e15:.0f} fF")
-    plot(results, out / "sweep.png")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,6 +1,5 @@
 import argparse
 import resource
-import shutil
 import sys
 from pathlib import Path
 
@@ -40,7 +39,7 @@ def periods(vectors, start, count=PERIODS):
     return moments, drain, gate
 
 
-def plot(moments, drain, gate, path):
+def plot(moments, drain, gate, path, view):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -55,24 +54,31 @@ def plot(moments, drain, gate, path):
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.suptitle(f"sizing/waveforms.py: transistor run at {CORNER}, code {CODE} forced, the reset code\n"
-                    f"{sweep.VIEW}", fontsize=7)
+                    f"{view}, through signoff sim {sweep.CONFIG}", fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=72)
     plt.close(figure)
+
+
+def point_run(out):
+    """The raw file of the one run that signoff sim left under out."""
+    found = sorted((Path(out) / "spec" / sweep.BENCH).glob("*/point.raw"))
+    if len(found) != 1:
+        raise WaveformError(f"{len(found)} raw files under {out}, not one")
+    return rawfile.read(found[0])
 
 
 def main(arguments):
     parser = argparse.ArgumentParser(description="Drain and switch-gate waveforms at the reset code at tt.")
     parser.add_argument("--work", default=str(WORK))
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--schematic", action="store_true", help="pa_core as its schematic, not its extraction")
     options = parser.parse_args(arguments)
-    folder = Path(options.work) / f"{CORNER}_{CODE}"
-    # run_point makes its own folder
-    if folder.exists():
-        shutil.rmtree(folder)
-    _, row = sweep.run_point(CORNER, CODE, folder)
-    moments, drain, gate = periods(rawfile.read(folder / "point.raw"), sweep.WINDOW_START)
-    plot(moments, drain, gate, Path(options.out) / "waveforms.png")
+    out = Path(options.work) / "signoff"
+    row = sweep.simulate((CORNER,), (CODE,), out, options.schematic, jobs=1)[(CORNER, CODE)]
+    moments, drain, gate = periods(point_run(out), sweep.WINDOW_START)
+    plot(moments, drain, gate, Path(options.out) / "waveforms.png",
+         sweep.SCHEMATIC_VIEW if options.schematic else sweep.VIEW)
     print(f"{CORNER}, code {CODE}: {row['pout_dbm']:.2f} dBm, drain efficiency {row['drain_eff_pct']:.1f} %, "
           f"drain peak {np.max(drain):.3f} V and low {np.min(drain):.3f} V, gate {np.min(gate):.3f} to {np.max(gate):.3f} V "
           "over the plotted periods")
