@@ -8,11 +8,12 @@ ldd vdd_src vdd_l 1n
 rdd vdd_l vdd 0.2
 
 * CLOCK AND RESET
-* 40 MHz through 50 ohm with 100 ps edges, rising at 12.5 ns + k 25 ns; rst_n rises 100 ns after the
-* supply, as in the search bench.
+* 40 MHz through 50 ohm with 100 ps edges, rising at 12.5 ns + k 25 ns; rst_n rises 50 ns after the
+* supply. The detector and the hold settle from the ramp within 0.1 mV by 50 ns at tt, ss_hot and
+* ff_cold; the whole circuit's bench waits longer, for the input bias and the RFC current.
 vclk clk_src 0 pulse(0 {vdd} 12.5n 100p 100p 12.4n 25n)
 rclk clk_src clk_in 50
-vrst rst_src 0 pwl(0 0 110n 0 110.1n {vdd})
+vrst rst_src 0 pwl(0 0 60n 0 60.1n {vdd})
 rrst rst_src rst_n 50
 xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
@@ -60,16 +61,21 @@ cw_code1 b1 0 15f
 cw_code2 b2 0 15f
 cw_code3 b3 0 15f
 
+* ACCURACY
+* At reltol 2e-3 the comparator's input at every strobe stays within 0.06 mV of its value at the
+* default 1e-3, at tt, ss_hot and ff_cold, and each run takes a fifth less time.
+.option reltol=2e-3
+
 .control
 save v(power_dbm) v(b0) v(b1) v(b2) v(b3) v(done) v(vdd)
 
 * SLOTS
 * Code 0 is applied in reset and read before rst_n rises; code k from the rising edge at
-* 87.5 ns + k 25 ns, read from 5 ns after it. Each window is 24 RF periods, 9.836 ns. The kept
-* code is read from 15 ns after done rises at 487.5 ns.
-let starts = 87.5n + 25n*vector(16) + 5n
-let starts[0] = 100n
-let final_start = 502.5n
+* 37.5 ns + k 25 ns, read from 5 ns after it. Each window is 24 RF periods, 9.836 ns. The kept
+* code is read from 5 ns after done rises at 437.5 ns.
+let starts = 37.5n + 25n*vector(16) + 5n
+let starts[0] = 50n
+let final_start = 442.5n
 let window = 9.836n
 
 * A vector made after an analysis belongs to that analysis and is gone after the next one, so the
@@ -101,7 +107,7 @@ let flat_deficit_db = 0
 
 while index < 3
   alter vchoice dc=$&index
-  tran 10p 513n 0 10p
+  tran 10p 453n 0 10p
 
   * LOAD POWER OF EVERY CODE
   * Read from power_dbm, the source's own setting: an average of the RF power over 24 periods
