@@ -16,6 +16,10 @@ rout out vss 1k
 bdrain drain vss v = ((v(b0) > v(vdd)/2) ? {low_amplitude} : {high_amplitude})*sin(2*pi*2.44e9*time)
 .ends pa_core
 
+.subckt pa_mid mid vss
+rmid mid vss 1k
+.ends pa_mid
+
 .subckt pa_outnet drain out vss
 eout out vss drain vss 1
 .ends pa_outnet

@@ -9,3 +9,7 @@ rout out vss 1k
 cin in vss 50f
 rdrain drain vss 1k
 .ends pa_core
+
+.subckt pa_mid mid vss
+rmid mid vss 1k
+.ends pa_mid
