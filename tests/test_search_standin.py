@@ -15,7 +15,9 @@ POST = ROOT / "benches" / "search_post.py"
 STANDIN = ROOT / "tests" / "cases" / "standin_classe_pa.sp"
 
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "sizing"))
 
+import kit  # noqa: E402
 import rawfile  # noqa: E402
 
 # What a hand run adds to the committed bench, and the ngspice set-up of the sign-off runs
@@ -54,7 +56,7 @@ def deck(edits):
     for line in INCLUDES:
         assert line in body, f"the bench has no {line!r}"
         body = body.replace(line, "")
-    models = f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    models = f".lib {kit.models()} tt"
     return "\n".join([title, PARAMETERS, models, standin, body])
 
 
@@ -127,7 +129,7 @@ def test_calibrated_code(planned):
     assert planned["pout_dbm"] == pytest.approx(9.7071, abs=0.005)
     # 1.03 V against 1.01 V, and 1.01 V against code 0's 1 V
     assert planned["cal_error_db"] == pytest.approx(0.1703, abs=0.003)
-    assert planned["cal_gain_db"] == pytest.approx(0.0864, abs=0.003)
+    assert planned["cal_gain_over_reset_db"] == pytest.approx(0.0864, abs=0.003)
 
 
 def test_harmonics_at_the_load(planned):
