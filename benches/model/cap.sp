@@ -1,7 +1,9 @@
 model block: drain capacitance of code 0 and each bit's step, by charge over a ramp
 * Five copies of the core with the switch off (the driver's input at vdd puts the switch gate
 * low), at code 0 and with each bit on alone. The drain ramps from 0 to 2 vpa in 200 ps, about
-* its rise in an off-interval, and the charge over the swing is the large-signal capacitance.
+* its rise in an off-interval, and the charge over the swing is the large-signal capacitance. The
+* energy taken over the swing gives the capacitance that holds that energy at the ramp's top,
+* which is smaller where the capacitance falls with voltage, as the stack's does.
 vdds vdd 0 {vdd}
 vin in 0 {vdd}
 vlow low 0 0
@@ -45,11 +47,32 @@ meas tran after4 find charge4 at=2.5n
 let charge8 = integ(i(vd8))
 meas tran before8 find charge8 at=1.99n
 meas tran after8 find charge8 at=2.5n
+let energy0 = integ(v(ramp)*i(vd0))
+meas tran e_before0 find energy0 at=1.99n
+meas tran e_after0 find energy0 at=2.5n
+let energy1 = integ(v(ramp)*i(vd1))
+meas tran e_before1 find energy1 at=1.99n
+meas tran e_after1 find energy1 at=2.5n
+let energy2 = integ(v(ramp)*i(vd2))
+meas tran e_before2 find energy2 at=1.99n
+meas tran e_after2 find energy2 at=2.5n
+let energy4 = integ(v(ramp)*i(vd4))
+meas tran e_before4 find energy4 at=1.99n
+meas tran e_after4 find energy4 at=2.5n
+let energy8 = integ(v(ramp)*i(vd8))
+meas tran e_before8 find energy8 at=1.99n
+meas tran e_after8 find energy8 at=2.5n
 let cap_code0_ff = 1e15*(after0 - before0)/swing
 let cap_step1_ff = 1e15*(after1 - before1)/swing - cap_code0_ff
 let cap_step2_ff = 1e15*(after2 - before2)/swing - cap_code0_ff
 let cap_step4_ff = 1e15*(after4 - before4)/swing - cap_code0_ff
 let cap_step8_ff = 1e15*(after8 - before8)/swing - cap_code0_ff
+let cape_code0_ff = 2e15*(e_after0 - e_before0)/swing^2
+let cape_step1_ff = 2e15*(e_after1 - e_before1)/swing^2 - cape_code0_ff
+let cape_step2_ff = 2e15*(e_after2 - e_before2)/swing^2 - cape_code0_ff
+let cape_step4_ff = 2e15*(e_after4 - e_before4)/swing^2 - cape_code0_ff
+let cape_step8_ff = 2e15*(e_after8 - e_before8)/swing^2 - cape_code0_ff
 print cap_code0_ff cap_step1_ff cap_step2_ff cap_step4_ff cap_step8_ff
+print cape_code0_ff cape_step1_ff cape_step2_ff cape_step4_ff cape_step8_ff
 .endc
 .end

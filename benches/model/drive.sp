@@ -1,7 +1,8 @@
-model block: core-rail current and the switch gate's drive
+model block: core-rail current and the switch gates' drive at RF
 * Input stage, taper and core from a 0 dBm, 50 ohm source, with the core rail's decoupling. The
 * drain is held near vpa through 20 ohm, so the switch carries a current of the order of its
-* peak while the driver sees its real gate.
+* peak while the driver sees its real gates and its own rail sags under their charge. gate
+* drives a fifth of the switch, gateb four fifths.
 vdds vdd_src 0 {vdd}
 ldd vdd_src vdd_l 1n
 rdd vdd_l vdd 0.2
@@ -21,9 +22,19 @@ let to = from + 24/2.44e9
 tran 2p $&to 0 2p
 meas tran idd avg i(vdds) from=$&from to=$&to
 let idd_ma = -1000*idd
+* ON-FRACTION AND HIGH LEVEL
+* The high level is the gate's mean while it is above vdd/2, so a slow edge lowers it as it
+* lowers the switch's mean conductance.
 let above = v(gate) gt 0.5*v(vdd)
+let high = v(gate)*above
 meas tran gate_on_fraction avg above from=$&from to=$&to
-meas tran gate_high_v max v(gate) from=$&from to=$&to
-print idd_ma gate_on_fraction gate_high_v
+meas tran gate_high_sum avg high from=$&from to=$&to
+let gate_high_v = gate_high_sum/gate_on_fraction
+let aboveb = v(gateb) gt 0.5*v(vdd)
+let highb = v(gateb)*aboveb
+meas tran gateb_on_fraction avg aboveb from=$&from to=$&to
+meas tran gateb_high_sum avg highb from=$&from to=$&to
+let gateb_high_v = gateb_high_sum/gateb_on_fraction
+print idd_ma gate_on_fraction gate_high_v gateb_on_fraction gateb_high_v
 .endc
 .end
