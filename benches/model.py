@@ -220,8 +220,8 @@ def check_blocks(params):
     if not 0 < params["eta_net"] <= 1:
         raise ModelError(f"the network's efficiency is {params['eta_net']!r}, not in (0, 1]")
     for name in ("gate_on", "gateb_on"):
-        if not 0 < params[name] <= 1:
-            raise ModelError(f"the drive bench's {name} is {params[name]!r}, not in (0, 1]")
+        if not 0 <= params[name] <= 1:
+            raise ModelError(f"the drive bench's {name} is {params[name]!r}, not in [0, 1]")
 
 
 # MODEL
@@ -485,7 +485,8 @@ def say_blocks(params, constants, vpa):
     say("bank_q_step8", params["q_b3"])
     say("bank_r_step8", params["r_b3"])
     say("common_node_loss_mw", 1e3 * common_node_loss(params))
-    code0, code15 = (10 * math.log10(load_power(params, constants, vpa, code) / 1e-3) for code in (0, 15))
+    # the model's pload output floors load power at 1 pW, as here
+    code0, code15 = (10 * math.log10(max(load_power(params, constants, vpa, code), 1e-12) / 1e-3) for code in (0, 15))
     say("model_code0_dbm", code0)
     say("model_code15_dbm", code15)
     say("model_code_slope_db", code0 - code15)
@@ -506,21 +507,58 @@ def say_parameters(params):
         print(f"param_{name} = {params[name]:.10g}", flush=True)
 
 
+def supply_sweep(folder, header, card, kept):
+    """The model's load power and drain-rail current against vpa at code 0 and the kept code
+    (benches/model/supply.sp), printed a point each."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model_card.spice").write_text(card)
+    (folder / "kept_code.spice").write_text(
+        ".param " + " ".join(f"kept_b{bit}={kept >> bit & 1}" for bit in range(4)) + "\n")
+    simulate(folder, "supply", compose(BLOCKS / "supply.sp", header, ""), osdi=True)
+    vectors = rawfile.read(folder / "supply.raw")
+    for name in SUPPLY_VECTORS:
+        if name not in vectors:
+            raise ModelError(f"the supply sweep wrote no vector {name}")
+        for index, value in enumerate(vectors[name]):
+            print(f"supply_{name}_{index} = {value:.10g}", flush=True)
+
+
+SUPPLY_VECTORS = ("vpa", "pload_zero", "pload_kept", "ipa_zero", "ipa_kept")
+
+
+def kept_from_environment():
+    text = os.environ.get("SIGNOFF_KEPT", "")
+    try:
+        kept = float(text)
+    except ValueError:
+        raise ModelError(f"SIGNOFF_KEPT is {text!r}: run with --at kept=CODE") from None
+    if kept not in range(16):
+        raise ModelError(f"SIGNOFF_KEPT is {text!r}, not a code from 0 to 15")
+    return int(kept)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description="The Verilog-A model against the transistors at one corner or sample.")
     parser.add_argument("--own", action="store_true",
                         help="the block benches and the model's own search alone, with no transistor search")
     parser.add_argument("--blocks", action="store_true", help="the block benches alone, every parameter printed")
+    parser.add_argument("--supply", action="store_true",
+                        help="the block benches and the model against vpa at code 0 and at the code --at kept=N")
     options = parser.parse_args(arguments)
     header, netlist, folder, vdd, vpa, temp, seed = environment()
     kit_root()
+    kept = kept_from_environment() if options.supply else None
     params = blocks(header, netlist, folder / "blocks", vdd)
-    if options.blocks:
+    if options.blocks or options.supply:
         say("corner_vpa", vpa)
         say("corner_temp", temp)
         say_parameters(params)
+    if options.blocks:
         return 0
     constants = read_fit()
+    if options.supply:
+        supply_sweep(folder / "supply", header, model_card(params, constants, temp), kept)
+        return 0
     say_blocks(params, constants, vpa)
     model = model_search(folder / "model_search", header, netlist, model_card(params, constants, temp))
     say_search("model_", model)

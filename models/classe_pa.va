@@ -26,8 +26,8 @@ module classe_pa_model(b0, b1, b2, b3, det, vpa, vdd, vss, pload);
     parameter real ron_tc = 0;                        // d ln(Ron) / dT, 1/K
     parameter real gate_high = 1.8;                   // switch gates' mean level while on, at RF
     parameter real gateb_high = 1.8;
-    parameter real gate_on = 0.5 from (0:1];          // share of the period that they are on
-    parameter real gateb_on = 0.5 from (0:1];
+    parameter real gate_on = 0.5 from [0:1];          // share of the period that they are above vdd/2
+    parameter real gateb_on = 0.5 from [0:1];
     parameter real share_b = 0.8 from [0:1];          // share of the switch's width on gateb
     parameter real c_0 = 4.4e-12 from (0:inf);        // drain capacitance at code 0
     parameter real c_b0 = 45e-15 from [0:inf);        // step of each bit

@@ -1,8 +1,10 @@
 import argparse
+import csv
+import io
 import math
 import resource
-import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,20 +16,24 @@ sys.path.insert(0, str(ROOT / "sizing"))
 import calmap  # noqa: E402
 import model  # noqa: E402
 import model_fit  # noqa: E402
-import rawfile  # noqa: E402
-import sweep  # noqa: E402
 
 # SUPPLY POINT
+# signoff's corner tt: its rails and temperature, at which the kept code is read from the calibration map
 VDD = 1.8
 TEMP = 27
-# vpa at which the kept code is read from the calibration map
 VPA = 1.2
 # the sweep of benches/model/supply.sp
 VPA_SWEEP = tuple(round(1.1 + 0.02 * step, 2) for step in range(11))
 # the deck's load power against the model's law in Python
 AGREE_DB = 0.01
-DECK = ROOT / "benches" / "model" / "supply.sp"
 WORK = ROOT / "build" / "records"
+# CROSSINGS
+# two crossings of the specification's ranges that sizing/model_fit.py does not fit
+CROSSINGS_CONFIG = ROOT / "benches" / "crossings.toml"
+CROSSINGS = ("ss_cold_low", "ff_hot_low")
+CROSSING_COLUMNS = ("crossing", "process", "vdd", "vpa", "temp", "status", "model_cal_code", "model_pout_dbm",
+                    "transistor_cal_code", "transistor_pout_dbm", "pout_error_db", "error")
+CROSSING_FIGURES = ("model_cal_code", "model_pout_dbm", "transistor_cal_code", "transistor_pout_dbm", "pout_error_db")
 COLUMNS = ("vpa_v", "pload_code0_dbm", "ipa_code0_ma", "drain_eff_code0_pct",
            "pload_kept_dbm", "ipa_kept_ma", "drain_eff_kept_pct")
 
@@ -80,20 +86,108 @@ def supply_rows(vectors, params, constants, kept):
     return rows
 
 
-def supply_sweep(folder, header, card, kept):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model_card.spice").write_text(card)
-    (folder / "kept_code.spice").write_text(
-        ".param " + " ".join(f"kept_b{bit}={kept >> bit & 1}" for bit in range(4)) + "\n")
-    model.simulate(folder, "supply", model.compose(DECK, header, ""), osdi=True)
-    return rawfile.read(folder / "supply.raw")
+def supply_vectors(figures):
+    """The sweep's vectors and the block parameters from a model_supply run's log."""
+    params = {name[len("param_"):]: values[0] for name, values in figures.items()
+              if name.startswith("param_") and len(values) == 1}
+    missing = [name for name in model.MODEL_PARAMETERS if name not in params]
+    if missing:
+        raise RecordError(f"the supply run printed no parameter {', '.join(missing)}")
+    vectors = {}
+    for name in model.SUPPLY_VECTORS:
+        found = {}
+        for key, values in figures.items():
+            prefix = f"supply_{name}_"
+            if key.startswith(prefix) and key[len(prefix):].isdigit():
+                if len(values) != 1:
+                    raise RecordError(f"the supply run printed {key} {len(values)} times")
+                found[int(key[len(prefix):])] = values[0]
+        if sorted(found) != list(range(len(found))):
+            raise RecordError(f"the supply run's points of {name} are {sorted(found)}, not 0 to {len(found) - 1}")
+        if found:
+            vectors[name] = np.array([found[index] for index in range(len(found))])
+    return vectors, params
 
 
-def write_table(path, rows, kept):
+def supply_run(kept, schematic, work):
+    command = model_fit.sim_command(model_fit.CONFIG, "model_supply", (calmap.CORNER,), (("kept", (kept,)),),
+                                    schematic, 1, work)
+    runs = model_fit.parse_runs(model_fit.run_signoff(command), "model_supply")
+    key = (calmap.CORNER, (("kept", float(kept)),))
+    if key not in runs:
+        raise RecordError(f"{' '.join(command)} reported no run")
+    kind, text = runs[key]
+    if kind == "error":
+        raise RecordError(f"the supply run failed: {text}")
+    return supply_vectors(model_fit.log_figures(Path(work) / "spec" / "model_supply" / text)), command
+
+
+# CROSSINGS
+
+def crossing_table(names=CROSSINGS, path=CROSSINGS_CONFIG):
+    corners = {corner["name"]: corner for corner in tomllib.loads(Path(path).read_text()).get("corner", [])}
+    missing = [name for name in names if name not in corners]
+    if missing:
+        raise RecordError(f"{path} has no corner {', '.join(missing)}")
+    return {name: corners[name] for name in names}
+
+
+def crossing_rows(stdout, work, table):
+    """A row for each crossing: the model's and the transistors' calibrated load power, or why not."""
+    runs = model_fit.parse_runs(stdout, "model")
+    rows = []
+    for name, corner in table.items():
+        row = {"crossing": name, "process": corner["process"], "vdd": corner["vdd"], "vpa": corner["params"]["vpa"],
+               "temp": corner["temp"]}
+        try:
+            if (name, ()) not in runs:
+                raise RecordError("signoff sim reported no run at this crossing")
+            kind, text = runs[(name, ())]
+            if kind == "error":
+                raise RecordError(text)
+            figures = model_fit.log_figures(Path(work) / "spec" / "model" / text)
+            for figure in CROSSING_FIGURES:
+                if len(figures.get(figure, ())) != 1:
+                    raise RecordError(f"the model bench printed no single {figure}")
+                row[figure] = figures[figure][0]
+            if abs(row["pout_error_db"] - abs(row["model_pout_dbm"] - row["transistor_pout_dbm"])) > 1e-3:
+                raise RecordError(f"pout_error_db {row['pout_error_db']} is not the difference of the two load powers")
+            row.update(status="ok", error="")
+        except (RecordError, model_fit.FitError) as error:
+            row = {key: row[key] for key in ("crossing", "process", "vdd", "vpa", "temp")}
+            row.update(status="failed", error=" ".join(str(error).split()))
+        rows.append(row)
+    return rows
+
+
+def write_crossings(path, rows, command, view):
+    text = io.StringIO()
+    text.write(f"# generated by sizing/records.py (make records): the Verilog-A model against the transistors' "
+               f"search at {', '.join(CROSSINGS)}, crossings that sizing/model_fit.py does not fit (it fits "
+               f"{', '.join(model_fit.CORNERS)}); {view}; run: {' '.join(command)}\n")
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(CROSSING_COLUMNS)
+    for row in rows:
+        writer.writerow([format_cell(column, row.get(column, "")) for column in CROSSING_COLUMNS])
+    Path(path).write_text(text.getvalue())
+
+
+def format_cell(column, value):
+    if value == "" or column in ("crossing", "process", "status", "error"):
+        return value
+    if column in ("vdd", "vpa"):
+        return f"{value:.2f}"
+    if column in ("temp", "model_cal_code", "transistor_cal_code"):
+        return f"{value:g}"
+    return f"{value:.3f}"
+
+
+def write_table(path, rows, kept, command):
     lines = [f"# generated by sizing/records.py (make records): the drain rail swept on the Verilog-A model alone "
-             f"(benches/model/supply.sp, one DC sweep), its parameters from the block benches at {calmap.PROCESS}, "
-             f"vdd {VDD:.2f} V, {TEMP} C ({sweep.VIEW}); code 0 and the kept code {kept}, the model search's "
-             f"at vpa {VPA} V (sizing/calmap.py); drain efficiency is load power over vpa times the rail current",
+             f"(benches/model/supply.sp, one DC sweep), its parameters from the block benches at signoff's corner "
+             f"{calmap.CORNER}, vdd {VDD:.2f} V, {TEMP} C; code 0 and the kept code {kept}, the model search's "
+             f"at vpa {VPA} V (sizing/calmap.py); drain efficiency is load power over vpa times the rail current; "
+             f"run: {' '.join(command)}",
              ",".join(COLUMNS)]
     lines += [",".join(f"{row[name]:.2f}" if name == "vpa_v" else f"{row[name]:.3f}" for name in COLUMNS)
               for row in rows]
@@ -115,8 +209,8 @@ def plot(rows, kept, path):
     axes[0].legend(fontsize=7)
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle(f"sizing/records.py: supply modulation on the Verilog-A model, {calmap.PROCESS}, vdd {VDD:.2f} V, "
-                    f"{TEMP} C\nparameters from block benches, {sweep.VIEW}", fontsize=7)
+    figure.suptitle(f"sizing/records.py: supply modulation on the Verilog-A model, corner {calmap.CORNER}, "
+                    f"vdd {VDD:.2f} V, {TEMP} C\nparameters from block benches", fontsize=7)
     figure.tight_layout()
     figure.savefig(path, dpi=72)
     plt.close(figure)
@@ -125,36 +219,46 @@ def plot(rows, kept, path):
 # RUN
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description="Load power and drain-rail current against vpa on the model.")
+    parser = argparse.ArgumentParser(description="Load power and drain-rail current against vpa on the model, and the "
+                                     "model against the transistors at two crossings.")
     parser.add_argument("--calmap", default=str(ROOT / "doc" / "calmap.csv"))
+    parser.add_argument("--schematic", action="store_true", help="every cell as its schematic, as signoff sim --schematic")
+    parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--work", default=str(WORK))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     options = parser.parse_args(arguments)
     work, out = Path(options.work), Path(options.out)
+    view = "every cell as its schematic" if options.schematic else "the cells as signoff/classe_pa.toml configures them"
     kept = kept_code(options.calmap)
     constants = model.read_fit()
-    netlist = model_fit.corner_netlist()
-    header = calmap.point_header(VDD, VPA, TEMP)
-    for name in ("blocks", "supply"):
-        if (work / name).exists():
-            shutil.rmtree(work / name)
-    params = model.blocks(header, netlist, work / "blocks")
-    vectors = supply_sweep(work / "supply", header, model.model_card(params, constants, VDD, TEMP), kept)
+    (vectors, params), command = supply_run(kept, options.schematic, work / "supply")
     rows = supply_rows(vectors, params, constants, kept)
-    write_table(out / "supply_modulation.csv", rows, kept)
+    write_table(out / "supply_modulation.csv", rows, kept, command)
     plot(rows, kept, out / "supply_modulation.png")
     for row in (rows[0], rows[len(rows) // 2], rows[-1]):
         print(f"vpa {row['vpa_v']:.2f} V: code 0 {row['pload_code0_dbm']:.2f} dBm, {row['ipa_code0_ma']:.1f} mA; "
               f"kept code {kept} {row['pload_kept_dbm']:.2f} dBm, {row['ipa_kept_ma']:.1f} mA")
+    # CROSSINGS
+    command = ["signoff", "sim", str(CROSSINGS_CONFIG.relative_to(ROOT)), "model", "--corner", ",".join(CROSSINGS),
+               "--samples", "0", "-j", str(options.jobs), *(["--schematic"] if options.schematic else []),
+               "--out", str(work / "crossings")]
+    rows = crossing_rows(model_fit.run_signoff(command), work / "crossings", crossing_table())
+    write_crossings(out / "model_crossings.csv", rows, command, view)
+    for row in rows:
+        if row["status"] == "ok":
+            print(f"{row['crossing']}: model {row['model_pout_dbm']:.2f} dBm (code {row['model_cal_code']:.0f}), "
+                  f"transistors {row['transistor_pout_dbm']:.2f} dBm (code {row['transistor_cal_code']:.0f}), "
+                  f"{row['pout_error_db']:.3f} dB apart")
+        else:
+            print(f"{row['crossing']}: failed: {row['error']}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
-    return 0
+    return 1 if any(row["status"] != "ok" for row in rows) else 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (RecordError, calmap.CalmapError, model.ModelError, model_fit.FitError, sweep.SweepError,
-            rawfile.RawFileError, OSError) as error:
+    except (RecordError, calmap.CalmapError, model.ModelError, model_fit.FitError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)
         sys.exit(1)

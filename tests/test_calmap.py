@@ -17,11 +17,15 @@ CASES = ROOT / "tests" / "cases"
 POINT = (1.8, 1.2, 27)
 # Block parameters and constants of a made-up point, near tt's
 PARAMS = {
-    "r_in": 16.0, "x_in": 11.5, "eta_net": 0.7, "eta_tc": 0.0, "ron_ref": 2.4, "ron_vdd": 0.0, "ron_tc": 0.0,
-    "c_0": 4.4e-12, "c_b0": 45e-15, "c_b1": 95e-15, "c_b2": 185e-15, "c_b3": 350e-15, "c_opt": 0.92e-12,
-    "idd_ref": 14e-3, "det_0": 0.1, "det_1": 0.6, "det_2": 0.0, "det_3": 0.0,
+    "vdd_ref": 1.8, "r_in": 16.0, "x_in": 11.5, "eta_net": 0.7, "eta_tc": 0.0, "ron_cas": 1.45, "ron_sw": 0.8,
+    "vt_sw": 0.17, "cas_vdd": -1.0, "ron_tc": 0.0035, "gate_high": 1.6, "gateb_high": 1.55, "gate_on": 0.51,
+    "gateb_on": 0.5, "c_0": 4.9e-12, "c_b0": 42e-15, "c_b1": 84e-15, "c_b2": 168e-15, "c_b3": 336e-15,
+    "ce_0": 3.9e-12, "ce_b0": 46e-15, "ce_b1": 92e-15, "ce_b2": 182e-15, "ce_b3": 356e-15,
+    "g_b0": 45e-6, "g_b1": 90e-6, "g_b2": 180e-6, "g_b3": 360e-6, "c_opt": 0.91e-12, "c_mid": 3.3e-12,
+    "v_mid": 1.5, "g_mid": 6.5e-3, "b_mid": -60e-3, "idd_ref": 12.6e-3, "det_0": 0.19, "det_1": 0.38,
+    "det_2": 0.17, "det_3": -0.037,
 }
-CONSTANTS = {"k_p": 0.96, "a_ron": 3.4, "k_cv": 0.16, "a_on": 3.5, "b_on": 1.54, "b_cond": 0.33}
+CONSTANTS = {"k_p": 0.96, "a_ron": 3.4, "k_cv": 0.0, "k_bank": 0.4, "a_on": 3.5, "b_on": 1.54, "b_cond": 0.6}
 
 
 def search_result(code0=10.0, peak=5, pout=12.25):
@@ -75,53 +79,60 @@ def test_model_power_of_zero_is_refused():
         calmap.point_row(POINT, search_result(), 0.0)
 
 
-# FAILURES
+# GRID FROM SIGNOFF
 
-def raising_runner(point, work, netlist, constants):
-    if point == (1.98, 1.1, -40):
-        raise RuntimeError("ngspice failed on search (singular matrix), at line 7")
-    return calmap.point_row(point, search_result(), 1e-2)
-
-
-def fake_search(folder, header, netlist, card):
-    """The model search's figures, garbled at vdd 1.62 V, vpa 1.3 V and 125 C."""
-    result = search_result()
-    if all(line in header.splitlines() for line in (".temp 125", ".param vdd=1.62", ".param vpa=1.3")):
-        result["slots"].pop(0)
-    return result
-
-
-@pytest.fixture
-def stand_ins(tmp_path, monkeypatch):
-    """run_point with the block benches and the model search stood in for, so no ngspice runs."""
-    monkeypatch.setattr(calmap.model, "read_fit", lambda: dict(CONSTANTS))
-    monkeypatch.setattr(calmap.model_fit, "corner_netlist", lambda: "")
-    monkeypatch.setattr(calmap.model, "OSDI", tmp_path / "model.osdi")
-    (tmp_path / "model.osdi").write_text("")
-    monkeypatch.setattr(calmap.sweep, "kit_models", lambda process, res, cap: f"* {process} {res} {cap}")
-    monkeypatch.setattr(calmap.model, "blocks", lambda header, netlist, folder: dict(PARAMS))
-    monkeypatch.setattr(calmap.model, "model_search", fake_search)
-    monkeypatch.setattr(calmap, "plot", lambda rows, path: path.write_text("plot"))
-    return tmp_path
-
-
-def test_a_failing_point_stays_in_the_table(tmp_path):
-    # run_point turns every failure into a failed row; a runner that raises stands for a crashed worker
-    rows = calmap.run_grid(calmap.GRID, tmp_path, "", {}, 1, runner=raising_runner)
-    calmap.write_table(tmp_path / "calmap.csv", rows)
-    table = calmap.read_table(tmp_path / "calmap.csv")
-    assert len(table) == 27
-    failed = [row for row in table if row["status"] == "failed"]
-    assert [(row["vdd"], row["vpa"], row["temp"]) for row in failed] == [(1.98, 1.1, -40)]
-    assert "singular matrix" in failed[0]["error"]
-    assert all(row["cal_gain_db"] == pytest.approx(2.25, abs=1e-3) for row in table if row["status"] == "ok")
+def grid_run(tmp_path, garble=None, fail=None, drop=None):
+    """signoff sim's report of the model_own grid and each run's log under tmp_path, with one point's
+    log garbled, one run failed and one left out where asked."""
+    lines = []
+    for point in calmap.GRID:
+        vdd, vpa, temp = point
+        folder = f"tt_vdd_{float(vdd)}_vpa_{float(vpa)}_temp_{float(temp)}"
+        head = f"model_own tt vdd={float(vdd)} vpa={float(vpa)} temp={float(temp)}"
+        if point == drop:
+            continue
+        if point == fail:
+            lines.append(f"{head}: the command of bench model_own exited with 1: model: ngspice failed on search")
+            continue
+        result = search_result()
+        figures = {f"model_slot{code}_dbm": value for code, value in result["slots"].items()}
+        figures.update(model_best_code=result["best_code"], model_cal_code=result["cal_code"],
+                       model_pout_dbm=result["pout_dbm"], model_search_cycles=16, model_code0_dbm=10.0)
+        if point == garble:
+            del figures["model_slot9_dbm"]
+        (tmp_path / "spec" / "model_own" / folder).mkdir(parents=True)
+        (tmp_path / "spec" / "model_own" / folder / "command.log").write_text(
+            "".join(f"{name} = {value}\n" for name, value in figures.items()))
+        lines.append(f"{head}: " + ", ".join(f"{name}={value}" for name, value in list(figures.items())[:3]) +
+                     " and 19 more")
+    return "\n".join([*lines, "Not a sign-off."]) + "\n"
 
 
-def test_run_point_records_an_error_as_a_failed_row(tmp_path, monkeypatch):
-    # the kit's library has no section nokit: the header fails before any simulation
-    monkeypatch.setattr(calmap, "PROCESS", "nokit")
-    row = calmap.run_point((1.8, 1.2, 27), tmp_path, "", dict(CONSTANTS))
-    assert row["status"] == "failed" and "nokit" in row["error"]
+def test_grid_rows_from_signoff(tmp_path):
+    rows = calmap.grid_rows(grid_run(tmp_path), tmp_path)
+    assert [(row["vdd"], row["vpa"], row["temp"]) for row in rows] == list(calmap.GRID)
+    assert all(row["status"] == "ok" for row in rows)
+    assert rows[0]["cal_gain_db"] == pytest.approx(2.25, abs=1e-12)
+    assert rows[0]["model_code0_dbm"] == pytest.approx(10.0, abs=1e-12)
+
+
+def test_grid_rows_keep_failed_points(tmp_path):
+    stdout = grid_run(tmp_path, garble=(1.62, 1.3, 125), fail=(1.98, 1.1, -40), drop=(1.8, 1.2, 27))
+    rows = {(row["vdd"], row["vpa"], row["temp"]): row for row in calmap.grid_rows(stdout, tmp_path)}
+    assert [point for point, row in rows.items() if row["status"] == "failed"] == [
+        (1.62, 1.3, 125), (1.8, 1.2, 27), (1.98, 1.1, -40)]
+    assert "model_slot9_dbm" in rows[(1.62, 1.3, 125)]["error"]
+    assert "ngspice failed on search" in rows[(1.98, 1.1, -40)]["error"]
+    assert "no run" in rows[(1.8, 1.2, 27)]["error"]
+    calmap.write_table(tmp_path / "calmap.csv", list(rows.values()), ["signoff", "sim"])
+    assert len(calmap.read_table(tmp_path / "calmap.csv")) == 27
+
+
+def test_grid_command_takes_the_corner_from_signoff():
+    command = calmap.grid_command(True, 2, "build/calmap")
+    assert command[:6] == ["signoff", "sim", "sizing/model_fit.toml", "model_own", "--corner", "tt"]
+    assert "vdd=1.62,1.8,1.98" in command and "vpa=1.1,1.2,1.3" in command and "temp=-40,27,125" in command
+    assert "--schematic" in command
 
 
 def test_an_unforeseen_exception_is_named():
@@ -130,33 +141,25 @@ def test_an_unforeseen_exception_is_named():
     assert calmap.failed_row(POINT, calmap.CalmapError("no pload"))["error"] == "no pload"
 
 
-def test_a_garbled_result_is_a_failed_row_and_the_exit_non_zero(stand_ins):
-    assert calmap.main(["--work", str(stand_ins / "work"), "--out", str(stand_ins), "--jobs", "2"]) == 1
-    table = calmap.read_table(stand_ins / "calmap.csv")
-    failed = [row for row in table if row["status"] == "failed"]
-    assert [(row["vdd"], row["vpa"], row["temp"]) for row in failed] == [(1.62, 1.3, 125)]
-    assert "not 0 to 15" in failed[0]["error"]
-    good = [row for row in table if row["status"] == "ok"]
-    assert len(good) == 26
-    # the model's law at code 0 for the made-up parameters, at each point's vpa
-    for row in good:
-        law = calmap.model.load_power(PARAMS, CONSTANTS, row["vpa"], 0)
-        assert row["model_code0_dbm"] == pytest.approx(10 * math.log10(law / 1e-3), abs=1e-3)
-    assert (stand_ins / "calmap.png").read_text() == "plot"
+def test_main_writes_failed_points_and_exits_non_zero(tmp_path, monkeypatch):
+    stdout = grid_run(tmp_path / "work", garble=(1.62, 1.3, 125))
+    monkeypatch.setattr(calmap.model_fit, "run_signoff", lambda command: stdout)
+    monkeypatch.setattr(calmap.model, "read_fit", lambda: dict(CONSTANTS))
+    monkeypatch.setattr(calmap.model, "OSDI", tmp_path / "model.osdi")
+    (tmp_path / "model.osdi").write_text("")
+    monkeypatch.setattr(calmap, "plot", lambda rows, path: path.write_text("plot"))
+    assert calmap.main(["--work", str(tmp_path / "work"), "--out", str(tmp_path)]) == 1
+    table = calmap.read_table(tmp_path / "calmap.csv")
+    assert [(row["vdd"], row["vpa"], row["temp"]) for row in table if row["status"] == "failed"] == [(1.62, 1.3, 125)]
+    assert "run: signoff sim sizing/model_fit.toml model_own --corner tt" in (tmp_path / "calmap.csv").read_text()
 
 
-def test_all_points_good_exit_zero(stand_ins, monkeypatch):
-    monkeypatch.setattr(calmap.model, "model_search", lambda *arguments: search_result())
-    assert calmap.main(["--work", str(stand_ins / "work"), "--out", str(stand_ins), "--jobs", "1"]) == 0
-    assert all(row["status"] == "ok" for row in calmap.read_table(stand_ins / "calmap.csv"))
-
-
-def test_missing_fit_writes_no_table(stand_ins, monkeypatch):
+def test_missing_fit_writes_no_table(tmp_path, monkeypatch):
     def missing():
         raise calmap.model.ModelError("cannot read the model's fit")
     monkeypatch.setattr(calmap.model, "read_fit", missing)
-    assert calmap.main(["--work", str(stand_ins / "work"), "--out", str(stand_ins)]) == 1
-    assert not (stand_ins / "calmap.csv").exists()
+    assert calmap.main(["--work", str(tmp_path / "work"), "--out", str(tmp_path)]) == 1
+    assert not (tmp_path / "calmap.csv").exists()
 
 
 # TABLE
@@ -239,6 +242,59 @@ def test_supply_rows_refuse_the_wrong_kept_code():
     # the kept stage's vectors at code 3 read as code 8
     with pytest.raises(records.RecordError, match="apart"):
         records.supply_rows(supply_vectors(3), PARAMS, CONSTANTS, 8)
+
+
+def test_supply_vectors_from_a_log():
+    figures = {f"param_{name}": [value] for name, value in PARAMS.items()}
+    for name in records.model.SUPPLY_VECTORS:
+        figures.update({f"supply_{name}_{index}": [float(index)] for index in range(3)})
+    vectors, params = records.supply_vectors(figures)
+    assert vectors["ipa_kept"].tolist() == [0.0, 1.0, 2.0]
+    assert params["ce_0"] == PARAMS["ce_0"]
+    figures.pop("supply_vpa_1")
+    with pytest.raises(records.RecordError, match="not 0 to"):
+        records.supply_vectors(figures)
+    figures.pop("param_g_b3")
+    with pytest.raises(records.RecordError, match="g_b3"):
+        records.supply_vectors(figures)
+
+
+# CROSSINGS
+
+def crossing_run(tmp_path, model_dbm=12.31, transistor_dbm=12.12, error=None):
+    """signoff sim's report of the model bench at both crossings and each run's log, the second run
+    failed; error sets the first's pout_error_db."""
+    figures = {"model_cal_code": 0, "model_pout_dbm": model_dbm, "transistor_cal_code": 1,
+               "transistor_pout_dbm": transistor_dbm,
+               "pout_error_db": abs(model_dbm - transistor_dbm) if error is None else error}
+    (tmp_path / "spec" / "model" / "ss_cold_low").mkdir(parents=True)
+    (tmp_path / "spec" / "model" / "ss_cold_low" / "command.log").write_text(
+        "".join(f"{name} = {value}\n" for name, value in figures.items()))
+    return ("model ss_cold_low: model_cal_code=0, model_pout_dbm=12.31 and 30 more\n"
+            "model ff_hot_low: the command of bench model exited with 1: model: done never rises\nNot a sign-off.\n")
+
+
+def test_crossing_rows_known_answer(tmp_path):
+    rows = records.crossing_rows(crossing_run(tmp_path), tmp_path, records.crossing_table())
+    assert rows[0]["status"] == "ok" and rows[0]["pout_error_db"] == pytest.approx(0.19, abs=1e-9)
+    assert (rows[0]["process"], rows[0]["vdd"], rows[0]["vpa"], rows[0]["temp"]) == ("ss", 1.62, 1.1, -40)
+    assert rows[1]["status"] == "failed" and "done never rises" in rows[1]["error"]
+    records.write_crossings(tmp_path / "crossings.csv", rows, ["signoff", "sim", "x"], "every cell as its schematic")
+    lines = (tmp_path / "crossings.csv").read_text().splitlines()
+    assert lines[0].startswith("# generated by sizing/records.py") and lines[0].endswith("run: signoff sim x")
+    assert lines[2] == "ss_cold_low,ss,1.62,1.10,-40,ok,0,12.310,1,12.120,0.190,"
+    assert lines[3].startswith("ff_hot_low,ff,1.62,1.10,125,failed,,,,,,")
+
+
+def test_crossing_with_a_wrong_difference_is_refused(tmp_path):
+    # a difference printed with its sign swapped or halved is not the figures' own
+    rows = records.crossing_rows(crossing_run(tmp_path, error=0.095), tmp_path, records.crossing_table())
+    assert rows[0]["status"] == "failed" and "not the difference" in rows[0]["error"]
+
+
+def test_crossing_table_refuses_an_unknown_crossing():
+    with pytest.raises(records.RecordError, match="nokit_cold"):
+        records.crossing_table(("ss_cold_low", "nokit_cold"))
 
 
 def test_kept_code_from_the_map():

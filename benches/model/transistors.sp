@@ -48,8 +48,8 @@ cpad_out rf_out 0 150f
 lbond_out rf_out rf_load 1n
 rload rf_load 0 50
 
-* At reltol 1e-3 load power over the final window's 24 RF periods moves by RELTOL_NOTE from the
-* search bench's 3e-4, in about TIME_NOTE of the time.
+* At reltol 1e-3 the final window's load power at tt moved by 0.004 dB from the search bench's
+* 3e-4, in 59% of the CPU time (schematic core).
 .option reltol=1e-3
 
 .control
