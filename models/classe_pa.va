@@ -87,7 +87,7 @@ module classe_pa_model(b0, b1, b2, b3, det, vpa, vdd, vss, pload);
         bit2 = 0.5 * (1 + tanh((V(b2, vss) - 0.5 * v_dd) / v_bit));
         bit3 = 0.5 * (1 + tanh((V(b3, vss) - 0.5 * v_dd) / v_bit));
 
-        // Drain capacitance and bank conductance of the code
+        // Drain capacitance, the bank's energy capacitance and its conductance at the code
         c_d = c_0 + bit0 * c_b0 + bit1 * c_b1 + bit2 * c_b2 + bit3 * c_b3;
         ce_bank = bit0 * ce_b0 + bit1 * ce_b1 + bit2 * ce_b2 + bit3 * ce_b3;
         g_bank = bit0 * g_b0 + bit1 * g_b1 + bit2 * g_b2 + bit3 * g_b3;

@@ -147,7 +147,8 @@ def grid_rows(stdout, work, grid=GRID):
             kind, text = runs[point_key(point)]
             if kind == "error":
                 raise CalmapError(text)
-            rows.append(point_row(point, *search_result(model_fit.log_figures(Path(work) / "spec" / "model_own" / text))))
+            figures = model_fit.log_figures(model_fit.rooted(work) / "spec" / "model_own" / text)
+            rows.append(point_row(point, *search_result(figures)))
         # any failure, a crash included, is this point's result and leaves the others in the table
         except Exception as error:  # noqa: BLE001
             rows.append(failed_row(point, error))

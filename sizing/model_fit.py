@@ -58,8 +58,19 @@ def sim_command(config, bench, corners, at=(), schematic=False, jobs=2, out=None
     if schematic:
         command.append("--schematic")
     if out is not None:
-        command += ["--out", str(out)]
+        command += ["--out", str(within_root(out))]
     return command
+
+
+def within_root(path):
+    """A path under the project's root as relative to it, since signoff runs from the root."""
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path
+
+
+def rooted(path):
+    path = Path(path)
+    return path if path.is_absolute() else ROOT / path
 
 
 def parse_runs(stdout, bench):
@@ -120,7 +131,7 @@ def collect(stdout, bench, corners, at, out):
         raise FitError(f"signoff sim of {bench} gave no figures for " + "; ".join(problems))
     found = {}
     for key in wanted:
-        figures = log_figures(Path(out) / "spec" / bench / runs[key][1])
+        figures = log_figures(rooted(out) / "spec" / bench / runs[key][1])
         found[key] = {name: values[0] for name, values in figures.items() if len(values) == 1}
     return found
 

@@ -119,7 +119,7 @@ def supply_run(kept, schematic, work):
     kind, text = runs[key]
     if kind == "error":
         raise RecordError(f"the supply run failed: {text}")
-    return supply_vectors(model_fit.log_figures(Path(work) / "spec" / "model_supply" / text)), command
+    return supply_vectors(model_fit.log_figures(model_fit.rooted(work) / "spec" / "model_supply" / text)), command
 
 
 # CROSSINGS
@@ -145,7 +145,7 @@ def crossing_rows(stdout, work, table):
             kind, text = runs[(name, ())]
             if kind == "error":
                 raise RecordError(text)
-            figures = model_fit.log_figures(Path(work) / "spec" / "model" / text)
+            figures = model_fit.log_figures(model_fit.rooted(work) / "spec" / "model" / text)
             for figure in CROSSING_FIGURES:
                 if len(figures.get(figure, ())) != 1:
                     raise RecordError(f"the model bench printed no single {figure}")
@@ -241,7 +241,7 @@ def main(arguments):
     # CROSSINGS
     command = ["signoff", "sim", str(CROSSINGS_CONFIG.relative_to(ROOT)), "model", "--corner", ",".join(CROSSINGS),
                "--samples", "0", "-j", str(options.jobs), *(["--schematic"] if options.schematic else []),
-               "--out", str(work / "crossings")]
+               "--out", str(model_fit.within_root(work / "crossings"))]
     rows = crossing_rows(model_fit.run_signoff(command), work / "crossings", crossing_table())
     write_crossings(out / "model_crossings.csv", rows, command, view)
     for row in rows:

@@ -520,3 +520,26 @@ def test_transistor_final_refuses_a_missing_vector():
     del vectors["vout"]
     with pytest.raises(model.ModelError, match="no vector vout"):
         model.transistor_final(vectors)
+
+
+# SUPPLY MODE
+
+@pytest.mark.parametrize("text, message", [("", "--at kept"), ("three", "--at kept"), ("16", "not a code"),
+                                           ("2.5", "not a code")])
+def test_kept_code_from_signoff_is_refused(monkeypatch, text, message):
+    monkeypatch.setenv("SIGNOFF_KEPT", text)
+    with pytest.raises(model.ModelError, match=message):
+        model.kept_from_environment()
+
+
+def test_kept_code_from_signoff(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_KEPT", "3.0")
+    assert model.kept_from_environment() == 3
+
+
+def test_block_figures_of_a_stage_with_no_power(capsys):
+    # a switch that never turns on: the printed load power floors at 1 pW, as the model's pload does
+    model.say_blocks(dict(PARAMS, gate_on=0.0, gateb_on=0.0, gate_high=0.0, gateb_high=0.0, q_b3=27.0, r_b3=7.5),
+                     CONSTANTS, 1.2)
+    printed = capsys.readouterr().out
+    assert "model_code0_dbm = -90.0000" in printed
