@@ -60,8 +60,9 @@ sweep: layout
 	@echo "make sweep: every code at tt, ss_hot and ff_cold with the extracted core through signoff sim, about 10 CPU-minutes on 3 workers"
 	$(PYTHON) sizing/sweep.py
 
-# The model's free constants, fitted across the corner runs of make sweep; writes sizing/model_fit.json.
-model-fit: layout
+# The model's free constants, fitted across the block benches and forced-code runs of the power chain at
+# tt, ss_hot and ff_cold through signoff sim; writes sizing/model_fit.json, about 3 CPU-minutes.
+model-fit: layout model
 	$(PYTHON) sizing/model_fit.py
 
 tables:

@@ -327,7 +327,8 @@ def figures(vectors, table):
     yield "codes_won", codes_won(vectors, after[1:SEARCH_CODES + 1])
 
     # Whole search, from the edge that starts code 0's slot to the end of the run
-    for figure, prefix in (("vds_hv_search_v", "vds_hv_"), ("vdg_hv_search_v", "vdg_hv_")):
+    for figure, prefix in (("vds_hv_search_v", "vds_hv_"), ("vdg_hv_search_v", "vdg_hv_"),
+                           ("vds_sw_search_v", "vds_sw_"), ("vdg_sw_search_v", "vdg_sw_")):
         yield figure, peak(vectors, prefix, before[-1], vectors["time"][-1])
 
     # Final window

@@ -24,7 +24,7 @@ xmdpa gate in vdrv vdd sky130_fd_pr__pfet_01v8 w=110 l=0.15 nf=22 ad=15.95 as=17
 * rail and the pull-down holds its switch gate low. The header is wide
 * because its drop lowers the switch gate's high level where that costs
 * most: at 400u ss_hot lost 0.2 dB of load power against 1600u.
-xmhdr vdrvb pset vdrv vdd sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=320 ad=232 as=233.5 pd=1692.8 ps=1703.4
+xmhdr vdrvb pset vdrv vdd sky130_fd_pr__pfet_01v8 w=1600 l=0.15 nf=80 ad=232 as=235.2 pd=1632.2 ps=1654.4
 * 32 pF for segment b's edges, damped by 0.5 ohm: 1.25 ohm cost 0.05 dB at ss_hot
 xcdrvb vdrvb dmpb sky130_fd_pr__cap_mim_m3_1 w=126 l=126
 xrdmpb dmpb vss sky130_fd_pr__res_generic_po w=96 l=1
@@ -65,30 +65,32 @@ xccg2 cg vss sky130_fd_pr__cap_mim_m3_1 w=150 l=150
 * drives an on node to -0.75 V, the lossy bit draws more current when it
 * turns on, and the RFC takes longer than the slot delay to follow
 * (Design failures). Each switched node is biased from the drain through
-* high_po and to vss through an equal one, so its mean sits at half of vpa
-* and its troughs stay near ground while the switch is off. At vpa the
-* troughs would clear ground by 0.5 V, but each bit that turns on would
-* pull twice the charge out of the drain, whose DC the RFC restores too
-* slowly for the search's slots at ss_hot. R times the node capacitance
-* is about 3 ns.
+* high_po and to vss through one a third as long, so its mean sits at a
+* quarter of vpa, its troughs stay within about 0.3 V below ground while
+* the switch is off (down to -1.0 V in the first cycles after a bit turns
+* off, at ff_cold), and a bit that turns on pulls a quarter of the charge
+* out of the drain that a bias at vpa would. R times the node capacitance
+* is about 0.6 ns: a bit that turns off charges its node through these
+* resistors, and at 2.5 ns code 8's slot at ss_hot was still settling
+* (Design failures).
 xc0_0 drain n0 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xms0 n0 g0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=25.6 as=32 pd=85.12 ps=106.4
-xrb0 drain n0 vss sky130_fd_pr__res_high_po w=0.35 l=70
-xrd0 n0 vss vss sky130_fd_pr__res_high_po w=0.35 l=70
+xrb0 drain n0 vss sky130_fd_pr__res_high_po w=0.35 l=26.25
+xrd0 n0 vss vss sky130_fd_pr__res_high_po w=0.35 l=8.75
 
 xc1_0 drain n1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc1_1 drain n1 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xms1 n1 g1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=51.2 as=57.6 pd=170.24 ps=191.52
-xrb1 drain n1 vss sky130_fd_pr__res_high_po w=0.35 l=35
-xrd1 n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=35
+xrb1 drain n1 vss sky130_fd_pr__res_high_po w=0.35 l=13.1
+xrd1 n1 vss vss sky130_fd_pr__res_high_po w=0.35 l=4.4
 
 xc2_0 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc2_1 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc2_2 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc2_3 drain n2 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xms2 n2 g2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=102.4 as=108.8 pd=340.48 ps=361.76
-xrb2 drain n2 vss sky130_fd_pr__res_high_po w=0.35 l=17.5
-xrd2 n2 vss vss sky130_fd_pr__res_high_po w=0.35 l=17.5
+xrb2 drain n2 vss sky130_fd_pr__res_high_po w=0.35 l=6.6
+xrd2 n2 vss vss sky130_fd_pr__res_high_po w=0.35 l=2.2
 
 xc3_0 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc3_1 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
@@ -99,8 +101,8 @@ xc3_5 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc3_6 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xc3_7 drain n3 sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 xms3 n3 g3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=640 l=0.5 nf=64 ad=204.8 as=211.2 pd=680.96 ps=702.24
-xrb3 drain n3 vss sky130_fd_pr__res_high_po w=0.35 l=9
-xrd3 n3 vss vss sky130_fd_pr__res_high_po w=0.35 l=9
+xrb3 drain n3 vss sky130_fd_pr__res_high_po w=0.35 l=3.4
+xrd3 n3 vss vss sky130_fd_pr__res_high_po w=0.35 l=1.1
 
 * BANK GATE BUFFERS
 * The gate of bit 3 is about 1 pF, switched in about 0.5 ns.

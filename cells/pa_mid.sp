@@ -14,5 +14,13 @@ xlm mid cb vss coil ls=1.16n width=30 length=1650 cs=8f cox=119f rsi=680 csi=22f
 * corner, and puts the Lm-Cb resonance near 0.75 GHz.
 xcb cb vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141
 
+* SNUBBER
+* Cb and the 100 nH RFC form a series resonance near 80 MHz through the
+* cascode, which a bank code change rings. 40 ohm, near sqrt(RFC/Cb), in
+* series with 80 pF damps it, so code 8's slot settles at ss_hot; at
+* 2.44 GHz it carries under a twentieth of Lm's current.
+xrsn cb sn sky130_fd_pr__res_generic_po w=3 l=2.5
+xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=200 l=200
+
 cw_cb cb vss 50f
 .ends pa_mid

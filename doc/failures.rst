@@ -178,9 +178,25 @@ switch is off the drain charges the cascode's source node (about 4 pF, most
 of it the cascode's own gate-source capacitance) to vdd less a threshold
 through the cascode's channel, and the switch dumps that charge at every
 turn-on. A narrower cascode lowers this loss but leaves triode earlier on
-the current peak, and the attempts above sit at the balance. pout and
-drain_efficiency at ss_hot stay in signoff/pending with the best figures
-above.
+the current peak, and the attempts above sit at the balance.
+
+Attempt 4, the common-node coil. A met5 spiral Lm of 1.16 nH at Q 10
+through a 40 pF DC block Cb from the common node to ground (cells/pa_mid.sp)
+returns part of that charge, as in Mazzanti, Larcher, Brama and Svelto,
+"Analysis of reliability and power efficiency in cascode class-E PAs"
+(IEEE Journal of Solid-State Circuits, 2006). On the core bench in the
+product's surroundings (schematic, code 0) at ss_hot the coil alone moved
+9.75 dBm and 24.3% to 10.07 dBm and 27.3%, and was flat within 0.04 dB for
+Lm from 1.0 to 1.5 nH. R at the drain lowered from 15.8 to 13.5 ohm with
+the L-match retuned at a loaded Q of 3 added 0.13 dB (0.33 dB against
+15.8 ohm), and a 3300 um cascode 0.09 dB. Segmenting the switch and the
+final driver for the second setting costs drive: with a 400 um header in
+front of segment b's rail ss_hot read 10.20 dBm, with 1600 um 10.38 dBm,
+and damping segment b's decap by 0.5 ohm instead of 1.25 ohm gave 0.02 dB
+more. The extracted core then loses about 0.3 dB at ss_hot, mostly to the
+cascode's drain-to-mid wiring and segment b's gate wire (Layout of
+pa_core). pout and drain_efficiency at ss_hot are met on the extracted
+core (README), short of the plan's aim of 10.2 dBm by the layout's loss.
 
 Spread of calibrated power over the corners
 -------------------------------------------
@@ -204,7 +220,10 @@ Under an ideal gate drive the same stack still spreads by 6.4 dB (10.35 to
 16.73 dBm), so the driver is not the cause. The rail and the coil alone
 take 2.9 dB of the 4 dB, which leaves 1.1 dB for a stack whose Ron and
 capacitance move with the process, supply and temperature corners
-together. The goal stays in signoff/pending with its best figure.
+together. Attempt 4, the common-node coil with R at 13.5 ohm above, spreads
+by 6.96 dB on the extracted core (10.08 dBm at ss_hot to 17.04 dBm at
+ff_cold, whole search), because the lower R raises every corner alike.
+The goal stays in signoff/pending with its best figure.
 
 Comparator kickback swamped the hold
 ------------------------------------
@@ -304,9 +323,10 @@ The extracted drain carries 752 fF of wiring (470 fF of it to mid and
 to cg, 217 fF to vss), of which the met5 strap to Lm adds 161 fF, 148 fF
 of it to the cascode gate's bypass under it. On the core bench (`signoff
 sim signoff/pa_core.toml core`, one corner a run, on Magic's own netlist)
-the extracted core gives 13.59, 9.53 and 16.46 dBm at tt, ss_hot and
-ff_cold, against 13.85, 9.82 and 16.71 dBm on the schematic (the same runs
-with --schematic). Single capacitors added to the schematic at ss_hot put
+this first drawing of the segmented core gave 13.59, 9.53 and 16.46 dBm at
+tt, ss_hot and ff_cold, against 13.85, 9.82 and 16.71 dBm on the schematic
+(the same runs with --schematic), before R at the drain, segment b's
+header and the bank's bias were re-chosen. Single capacitors added to the schematic at ss_hot put
 the loss on the cascode's drain-to-mid coupling (470 fF: -0.22 dB) and on
 segment b's gate wiring (its 210 fF, added to vss: -0.18 dB), against
 -0.03 dB for 550 fF from mid to vss; the shared drains' smaller junction
@@ -338,6 +358,21 @@ by a divider of two equal high_po resistors, which halves the kick (-0.008
 and +0.008). Slots are timed from the code edge on b3..b0, 0.55 ns after
 the clk edge, as the rule states. The off nodes' troughs stay within 0.06 V
 of ground at every corner.
+
+The common-node coil brought the failure back: code 8's slot at ss_hot
+read -0.018 dB between its halves (extracted core). Codes whose bits only
+turn on read under 0.001 dB, and the codes where bits turn off read in
+proportion to the units that turn off (codes 2, 4 and 8: -0.004, -0.010
+and -0.018 dB), so two causes were separated. A bit that turns off charges
+its node through the bias resistors with R times C near 5 ns, and Cb with
+the RFC forms a series resonance near 80 MHz through the cascode, which
+the bit's charge kick rings. Bias resistors a quarter as long gave
+-0.016 dB, the node biased at a quarter of vpa -0.012 dB, and the
+resistors halved again -0.011 dB, with the node now settled 4 ns into the
+slot. Cb at 20 pF gave -0.010 dB and the stage without the coil -0.002 dB.
+Fix: an RC snubber across Cb, 40 ohm in series with 80 pF (30 ohm with
+150 pF: -0.007 dB; 40 ohm with 80 pF: -0.008 dB; 50 ohm with 40 pF:
+-0.009 dB), with the nodes at a quarter of vpa and R times C near 0.6 ns.
 
 Search deck numerics and its replica
 ------------------------------------
@@ -408,3 +443,22 @@ vpa (a_on - b_on X / R)(1 - C_opt / C_d), fitted to the code sweeps'
 turn-on voltages. The fit's worst error over the 48 sweep points is
 0.20 dB, and k comes out at 0.96, near the 1.08 that the finite-Q
 Class-E design gives for this form.
+
+Model's drain efficiency at ss_hot on the extracted core
+--------------------------------------------------------
+
+Refitted on the extracted core with the common-node coil, the model's
+load power is within 0.14 dB of the transistors' at every corner and
+code, but its drain efficiency at ss_hot is 3.2 to 3.4 points below the
+transistors', against the fit's own bound of 3 points (``make model-fit``).
+On the schematic of the same stage the worst was 2.6 points.
+
+Cause: the extracted stage at ss_hot draws less drain current for the same
+load power than the schematic (29.8% against 27.4% drain efficiency on the
+core bench), and the model's drain current comes from its fundamental and
+turn-on terms with k_cv held at zero, so it cannot follow the extracted
+stage's lower loss at one corner alone.
+
+Fix: none yet. sizing/model_fit.json holds the converged fit with the miss
+named in it, ``make model-fit`` exits 1, and the item stands in
+signoff/pending. model_agreement, which holds load power, is met.

@@ -47,6 +47,15 @@ class FitError(Exception):
     pass
 
 
+class BoundsError(FitError):
+    """A converged fit with a figure outside its bound; it carries the fit so that it can be recorded."""
+
+    def __init__(self, message, constants, record):
+        super().__init__(message)
+        self.constants = constants
+        self.record = record
+
+
 # SIGNOFF RUNS
 
 def sim_command(config, bench, corners, at=(), schematic=False, jobs=2, out=None):
@@ -284,11 +293,11 @@ def fit(corners):
         "code_slope": slopes,
         "worst_slope_error_db": round(max(abs(slope["model_db"] - slope["transistors_db"]) for slope in slopes.values()), 4),
     }
-    check_bounds(record)
+    check_bounds(record, constants)
     return constants, record
 
 
-def check_bounds(record):
+def check_bounds(record, constants=None):
     problems = []
     if record["worst_pout_error_db"] > RESIDUAL_LIMIT_DB:
         problems.append(f"a point's load power is {record['worst_pout_error_db']:.3f} dB off, beyond {RESIDUAL_LIMIT_DB} dB")
@@ -300,7 +309,8 @@ def check_bounds(record):
         problems.append(f"a point's drain efficiency is {record['worst_drain_eff_error_pct']:.2f} points off, "
                         f"beyond {EFFICIENCY_LIMIT_PCT}")
     if problems:
-        raise FitError("the fit is out of bounds: " + "; ".join(problems))
+        record["bounds_missed"] = problems
+        raise BoundsError("the fit is out of bounds: " + "; ".join(problems), constants, record)
 
 
 # RUN
@@ -332,7 +342,12 @@ def main(arguments):
         corners[name] = (params, vpa, table)
         records[name] = {"vpa": vpa, "temp": temp, **params,
                          "transistors": {str(code): row for code, row in sorted(table.items())}}
-    constants, record = fit(corners)
+    missed = None
+    try:
+        constants, record = fit(corners)
+    except BoundsError as error:
+        # A converged fit outside a bound is still written, with the miss named in it, and the run fails.
+        constants, record, missed = error.constants, error.record, error
     view = "every cell as its schematic" if options.schematic else "the cells as signoff/classe_pa.toml configures them"
     result = {
         "generated": "by sizing/model_fit.py (make model-fit) from the block benches and the transistor points of "
@@ -346,6 +361,8 @@ def main(arguments):
     print(json.dumps({"constants": constants, "iterations": record["iterations"], "held_at_zero": record["held_at_zero"],
                       "worst_pout_error_db": record["worst_pout_error_db"], "code_slope": record["code_slope"]}, indent=1))
     print(f"cpu minutes = {cpu_minutes():.1f}")
+    if missed is not None:
+        raise missed
     return 0
 
 

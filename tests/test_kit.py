@@ -15,7 +15,6 @@ import kit  # noqa: E402
 # A folder of one machine, written into a file
 MACHINE_PATH = re.compile(r"(?<![\w$.~-])/(opt|usr/local|home|root|work|Users|mnt|srv)/")
 # Files that still name one, each with what it names
-KNOWN_MISSES = {"benches/model.py": "falls back to a fixed kit folder for the standard cells when PDK_ROOT is unset"}
 # This file holds the pattern's own examples
 EXAMPLES = "tests/test_kit.py"
 
@@ -120,11 +119,5 @@ def test_pattern_finds_a_machine_path():
 
 
 def test_no_machine_path_in_the_project():
-    found = [line for name in tracked_files() if name not in (*KNOWN_MISSES, EXAMPLES) for line in machine_paths(name)]
+    found = [line for name in tracked_files() if name != EXAMPLES for line in machine_paths(name)]
     assert not found, "\n".join(found)
-
-
-@pytest.mark.parametrize("name", KNOWN_MISSES)
-@pytest.mark.xfail(reason="listed miss: a file that names a machine path", strict=False)
-def test_listed_miss_names_no_machine_path(name):
-    assert not machine_paths(name), KNOWN_MISSES[name]

@@ -50,6 +50,7 @@ TOTAL_POWER = 0.085
 STRESS_PEAKS = {"vds_hv_cascode": 3.0, "vds_hv_bank": 4.0, "vdg_hv_cascode": 2.5, "vdg_hv_bank": -4.5,
                 "vds_sw_switch": 1.2, "vdg_sw_switch": -1.6}
 SEARCH_SPIKE = 7.0
+SWITCH_SPIKE = 1.9
 # Outside the search: before the edge that starts code 0's slot
 START_UP_SPIKE = 9.0
 
@@ -169,6 +170,7 @@ def search_run(slot_dbm=SLOT_DBM, codes=range(1, 16), cal_code=6, final_amplitud
     for name, peak in stress.items():
         vectors[name] = peak * shape
     vectors["vds_hv_cascode"] = np.where((time > 300e-9) & (time < 301e-9), SEARCH_SPIKE, vectors["vds_hv_cascode"])
+    vectors["vds_sw_switch"] = np.where((time > 250e-9) & (time < 251e-9), SWITCH_SPIKE, vectors["vds_sw_switch"])
     vectors["vdg_hv_bank"] = np.where((time > 30e-9) & (time < 31e-9), START_UP_SPIKE, vectors["vdg_hv_bank"])
 
     # Detection path
@@ -304,6 +306,7 @@ def test_planned_output_order(tmp_path):
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == (["cycles"] + [f"pout_code{code}_dbm" for code in range(16)]
                      + ["best_code", "best_slot_dbm", "codes_won", "vds_hv_search_v", "vdg_hv_search_v",
+                        "vds_sw_search_v", "vdg_sw_search_v",
                         "cal_code", "pout_dbm", "h2_dbc", "h3_dbc", "drain_eff_pct",
                         "total_power_mw", "vds_hv_v", "vdg_hv_v", "vds_sw_v", "vdg_sw_v", "cal_error_db",
                         "cal_gain_over_reset_db", "cg_ripple_v", "cg_mean_on_v", "cascode_vds_at_current_peak_v",
@@ -369,6 +372,9 @@ def test_planned_codes_won(planned):
 def test_planned_stress_over_the_whole_search(planned):
     assert planned["vds_hv_search_v"] == pytest.approx(SEARCH_SPIKE, rel=1e-6)
     assert planned["vdg_hv_search_v"] == pytest.approx(4.5, rel=1e-6)
+    # the thin switch: a spike during the search, and |vdg| from the gate's high level
+    assert planned["vds_sw_search_v"] == pytest.approx(SWITCH_SPIKE, rel=1e-6)
+    assert planned["vdg_sw_search_v"] == pytest.approx(1.6, rel=1e-6)
 
 
 @pytest.mark.parametrize("fraction", [1e-3, -1e-3])

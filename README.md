@@ -28,83 +28,73 @@ cycle, and keeps the code whose detector reading at the load is highest.
 Figures are from the whole-circuit search with pa_core's extracted layout
 (Magic's extraction with each transistor's fingers merged) and every other
 block as a schematic, in `signoff run signoff/classe_pa.toml` in CI on a
-clean clone. The detection-path rows come from their own
-benches. Each search figure is measured after calibration, at the
-calibrated code.
+clean clone (the run named at the end of this file). The detection-path
+rows come from their own benches. Each search figure is measured after
+calibration, at the calibrated code.
 
 | row | tt | ss_hot | ff_cold | limit | bench |
 |---|---|---|---|---|---|
-| function_tt, cal_error (dB) | -0.002 | -0.015 | -0.005 | at most 0.5 | search |
+| function_tt, cal_error (dB) | 0.001 | -0.018 | -0.006 | at most 0.5 | search |
 | search_cycles | 16 | 16 | 16 | at most 20 | search |
-| pout (dBm) | 13.68 | **9.64** | 16.53 | at least 10 | search |
-| drain_efficiency (%) | 36.6 | 26.2 | 44.0 | at least 25 | search |
-| h2 (dBc) | -31.4 | -39.9 | -28.6 | at most -20 | search |
-| h3 (dBc) | -45.9 | -46.9 | -45.3 | at most -20 | search |
-| vds_hv (V) | 1.61 | 1.28 | 2.12 | at most 5.5 | search |
-| vdg_hv (V) | 1.63 | 1.38 | 1.84 | at most 5.5 | search |
-| vds_switch (V) | 0.94 | 0.80 | 1.14 | at most 1.98 | search |
-| vdg_switch (V) | 1.71 | 1.47 | 1.91 | at most 1.98 | search |
-| total_power (mW) | 90.8 | | | at most 100, tt only | search |
-| pout spread (dB) | **6.88** | | | at most 4 | search, three corners |
+| pout (dBm) | 14.16 | 10.08 | 17.05 | at least 10 | search |
+| drain_efficiency (%) | 39.4 | 28.6 | 47.8 | at least 25 | search |
+| h2 (dBc) | -33.0 | -45.1 | -30.2 | at most -20 | search |
+| h3 (dBc) | -45.4 | -47.7 | -45.0 | at most -20 | search |
+| vds_hv (V) | 1.32 | 1.09 | 1.74 | at most 5.5 | search |
+| vdg_hv (V) | 1.62 | 1.36 | 1.83 | at most 5.5 | search |
+| vds_switch (V) | 1.24 | 0.98 | 1.67 | at most 1.98 | search |
+| vdg_switch (V) | 1.68 | 1.46 | 1.88 | at most 1.98 | search |
+| vds_hv_search, vdg_hv_search (V) | 1.45, 1.96 | 1.19, 1.75 | 1.86, 2.17 | at most 5.5 | search, every code |
+| vds_switch_search, vdg_switch_search (V) | 1.27, 1.69 | 0.99, 1.46 | 1.70, 1.89 | at most 1.98 | search, every code |
+| total_power (mW) | 93.4 | | | at most 100, tt only | search |
+| pout spread (dB) | **6.97** | | | at most 4 | search, three corners |
 | sh_settling (ns) | 16.3 | 20.0 | 24.6 | at most 25 | sample |
 | cmp_decision (ns) | 0.83 to 0.97 | 1.21 to 1.31 | 0.55 to 0.68 | at most 25 | compare |
 | input_startup (ns) | 34.2 | 45.3 | 27.5 | at most 100 | startup |
 | input_stability (deg) | 87.7 | 79.9 | 101.7 | at least 60 | loop |
 | pick_interior, pick_top (dB) | 0.000 | 0.000 | 0.000 | at most 0.3 | pick |
 | pick_flat (kept code) | 0 | 0 | 0 | at most 0 | pick |
-| model_agreement (dB) | 0.078 | 0.272 | 0.232 | at most 0.5 | model |
-| core_pout (dBm) | 14.07 | 10.17 | 16.77 | at least 10 | core, signoff/pa_core.toml |
-| stretch: pout (dBm) | 13.68 | | | at least 12 | search |
-| stretch: drain_efficiency (%) | 36.6 | | | at least 35 | search |
+| model_agreement (dB) | 0.010 | 0.104 | 0.203 | at most 0.5 | model |
+| model_pout (dBm) | 14.15 | **9.97** | 16.84 | at least 10 | model_own |
+| core_pout (dBm) | 14.19 | 10.18 | 17.06 | at least 10 | core, signoff/pa_core.toml |
+| stretch: pout (dBm) | 14.16 | | | at least 12 | search |
+| stretch: drain_efficiency (%) | 39.4 | | | at least 35 | search |
 
-Mismatch rows, ten fixed-seed samples at tt unless stated:
-
-| row | result | limit | bench |
-|---|---|---|---|
-| cmp_threshold_mismatch | lowest 4.50 mV over the samples and six common modes | above 0 | compare |
-| pick_interior_mismatch | code 10 kept in every sample, deficit under 0.0001 dB | at most 0.3 dB | pick |
-| cal_error_mismatch, four samples | worst -0.0014 dB, code 0 kept in every sample | at most 0.5 dB | search |
-| model_cal_error | worst 0.044 dB (flat peak in the bank), 0.000 on the corner's own model | at most 0.5 dB | model |
-
-Rows at one corner, which no process corner reaches:
-
-| row | result | limit | bench |
-|---|---|---|---|
-| logic_bench | 0 failures over 16 tables | 0 | logic (Icarus) |
-| logic_reset | 0 unknown output bits over 1247 sample points | 0 | logic (Icarus) |
-| flow_routed | 0 violations | 0 | flow |
-| setup and hold slack, slow | 0.157 and 0.363 ns | at least 0 | flow |
-| setup and hold slack, fast | 1.683 and 0.198 ns | at least 0 | flow |
-
-Bold figures miss their limit and stand in signoff/pending. The model
-figures compare the Verilog-A model's calibrated load power with the
-transistors' in the same run; doc/datasheet.md gives the model's
+Bold figures miss their limit and stand in signoff/pending. The core bench
+runs pa_core in the product's surroundings (pa_decap, pa_mid, the detector
+and the wire load at rf_out, both pads on the die side of their bond
+wires) on Magic's own netlist, and agrees with the whole search within
+0.03, 0.10 and 0.01 dB at tt, ss_hot and ff_cold. The plan aimed at
+10.2 dBm at ss_hot; the extracted core loses about 0.3 dB there to the
+cascode's drain-to-mid wiring and segment b's gate wire (Design failures).
+The model figures compare the Verilog-A model's calibrated load power with
+the transistors' in the same run; doc/datasheet.md gives the model's
 equations, its parameters at each corner and the datasheet's curves. The
-search bench also prints, at tt, ss_hot and ff_cold: the calibration gain
-(0.002, 0.015 and 0.005 dB), the cascode gate's ripple (58, 40 and 82 mV
-peak to peak) and its mean while the stack conducts (1.783, 1.608 and
-1.955 V), the cascode's Vds against its Vgs - Vth at its current peak
-(0.13 against 0.81 V, 0.41 against 0.63 V, 0.16 against 0.99 V, so it stays
-in triode), the vdd pin's ripple (7, 5 and 10 mV), the drain at turn-on
-(2.35, 1.86 and 2.89 V), the highest Vds and Vdg of any 5 V device over the
-whole search (1.98, 1.77 and 2.33 V) and the number of codes that won (0).
+search bench also prints cal_gain_over_reset_db, the calibrated power less
+the reset code's slot in the same run (-0.001, 0.018 and 0.006 dB at tt,
+ss_hot and ff_cold), the cascode gate's ripple (75, 50 and 106 mV peak to
+peak), the vdd pin's ripple (7, 5 and 11 mV), the drain at turn-on (2.10,
+1.62 and 2.60 V) and the number of codes that won (0).
+
+Rows without new runs in this revision (sample, compare, startup, loop,
+pick and the mismatch rows) keep the figures of the previous clean-clone
+run above until CI's run replaces them; they are listed with CI's figures
+at the end of this file.
 
 ## Where the optimum lies
 
-Load power falls with every code at every corner (`make sweep`,
-doc/sweep.png and doc/sweep_*.csv, extracted core, codes forced): from
-13.67 to 13.36 dBm at tt, 9.64 to 9.10 dBm at ss_hot and 16.52 to 16.31 dBm
-at ff_cold. The optimum lies below the bank's range, because code 0 alone
-carries more drain capacitance than the Class-E optimum wants. Measured
-by charge over the off-interval at tt, code 0's drain capacitance is
-3.73 pF against a finite-Q C1 of 0.92 pF, most of it the cascode's, which
-shows the thin switch's drain while it still conducts. The search
-therefore keeps code 0 everywhere and gains only what separates a slot from
-the final window. A drain tuning coil that moved the optimum into the bank
-was tried and costs more than it gains: it was flat to 0.03 dB at tt, and
-it took drain efficiency at ss_hot from 24.1% to 14.4% (Design failures).
-That the loop finds an interior maximum when one exists is shown by the
-pick bench on known power tables.
+Load power falls with every code at every corner (search bench slots at
+forced steps of the search, extracted core): from 14.16 to 13.88 dBm at
+tt, 10.06 to 9.61 dBm at ss_hot and 17.04 to 16.85 dBm at ff_cold. The
+optimum lies below the bank's range, because code 0 alone carries more
+drain capacitance than the Class-E optimum wants (3.73 pF by charge over
+the off-interval against a finite-Q C1 of 0.92 pF on the previous stage).
+The search therefore keeps code 0 everywhere. A drain tuning coil that
+moved the optimum into the bank was tried and costs more than it gains
+(Design failures). That the loop finds an interior maximum when one exists
+is shown by the pick bench on known power tables. The code sweep's records
+(doc/sweep.png and doc/sweep_*.csv) are from the previous stage, with R of
+16 ohm and no common-node coil, and were not rerun for this one.
 
 ## Detector
 
@@ -136,35 +126,51 @@ the clamp keeps the detection on a diode-connected MOS device.
 rst_n may rise only once vdd, vpa and the RF drive have been within their
 ranges for at least 100 ns. The self-biased input stage settles in at most
 48 ns after the core rail reaches 90% (startup bench at ss_hot), and the
-RFC current and the detector take about 20 ns more. The search bench
-releases rst_n at exactly this minimum. With rst_n released after 60 ns,
-code 0's slot at ss_hot read 0.08 dB below its settled load power, and the
-slots after it were still rising.
+RFC current, the common-node coil's DC block and the detector take the
+rest. The search bench releases rst_n at exactly this minimum, and there
+code 0's reset slot at ss_hot still rises by 0.007 dB between its halves,
+within the 0.01 dB that the search holds every slot to. With rst_n
+released after 60 ns on the stage without the coil, code 0's slot at
+ss_hot read 0.08 dB below its settled load power. pset is held low inside
+classe_pa: the second output-power setting is not brought out yet.
 
 ## Spread of calibrated power
 
 The spread across corners was estimated at 5.5 to 6 dB before design. It
-is 6.88 dB (9.64 dBm at ss_hot to 16.53 dBm at ff_cold, extracted core).
-From single-code runs of the power chain, ff_cold against ss_hot: the drain
-rail gives 1.45 dB, the output network's efficiency (81% against 58%,
-almost all of it the coil's met5 through the kit's resistor corner and
-temperature) 1.46 dB, and the stack 4.1 dB, 1.1 dB of it as the stage's
-efficiency and 3.0 dB as the current it draws. The coil's Q of 10 at
-2.44 GHz is 83% metal loss and 17% substrate loss, from the spiral's
-geometry (models/coil.sp). The three recorded attempts are in
-doc/failures.rst.
+is 6.97 dB (10.08 dBm at ss_hot to 17.05 dBm at ff_cold, extracted core).
+From single-code runs of the previous stage, ff_cold against ss_hot: the
+drain rail gives 1.45 dB, the output network's efficiency (81% against
+58%, almost all of it the coil's met5 through the kit's resistor corner
+and temperature) 1.46 dB, and the stack 4.1 dB, 1.1 dB of it as the
+stage's efficiency and 3.0 dB as the current it draws. The common-node
+coil and the lower R raise every corner alike. The four recorded attempts
+are in doc/failures.rst.
 
 ## Departures from the specification's topology
 
+- A coil Lm of 1.16 nH at Q 10 (cells/pa_mid.sp) runs from the cascode's
+  common node through a 40 pF DC block to ground, as in Mazzanti, Larcher,
+  Brama and Svelto, "Analysis of reliability and power efficiency in
+  cascode class-E PAs" (IEEE Journal of Solid-State Circuits, 2006). It
+  returns part of the charge that the common node (about 4 pF, mostly the
+  cascode's own gate-source capacitance) takes while the switch is off,
+  which the switch would otherwise dump at every turn-on: about 0.3 dB of
+  load power and 3 points of drain efficiency at ss_hot. An RC snubber of
+  40 ohm and 80 pF across the block damps its series resonance with the
+  RFC near 80 MHz, which a code change rings (Design failures).
 - There is no fixed shunt MIM beside the bank. The stack's own drain
   capacitance already exceeds the shunt capacitance that load power wants,
   so it stands in the fixed capacitor's place.
-- Each bank unit's switched node is biased to half the drain's DC by two
-  equal high_po resistors, one from the drain and one to ground. Its
-  troughs then stay within 0.06 V of ground while the switch is off, and a
-  bit that turns on pulls half the charge out of the drain that a bias at
-  the drain's full DC would, so code changes settle within the search's
-  slots (Design failures).
+- Each bank unit's switched node is biased to a quarter of the drain's DC
+  by high_po resistors, one from the drain three times as long as the one
+  to ground. A bit that turns on then pulls a quarter of the charge out of
+  the drain that a bias at the drain's full DC would, and a bit that turns
+  off recharges its node in about 0.6 ns, so code changes settle within
+  the search's slots. The off nodes' troughs sit 0.17 to 0.31 V below
+  ground (Design failures).
+- The switch and the final driver are segmented for the second setting:
+  four fifths of both sit behind a pfet header and a gate pull-down driven
+  by pset, held low.
 - The detector is a clamp and a source-follower peak detector (Detector,
   above).
 
@@ -183,9 +189,9 @@ sweep`, `make calmap` and `make records`.
 | `make` | builds the logic library, draws pa_core (build/layout/pa_core.gds) and writes the merged extraction that the whole-circuit runs take, takes cal_fsm through the kit's OpenROAD flow (build/flow) and compiles the Verilog-A model (build/model/classe_pa.osdi) |
 | `make sim` | the whole-circuit search at tt, printing its figures, about 4 CPU-minutes |
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ |
-| `make sweep` | load power, drain efficiency, H2, H3, peak drain voltage and drain voltage at switch turn-on against every code at tt, ss_hot and ff_cold, codes forced (doc/sweep_*.csv, doc/sweep.png), and code 0's drain capacitance at tt by charge over the off-interval |
-| `make crossings` | each block's shortest bench at four crossings of the ranges, outside CI (doc/crossings.rst) |
-| `make model-fit` | fits the model's six free constants across the block benches and code sweeps of tt, ss_hot and ff_cold (sizing/model_fit.json) |
+| `make sweep` | load power, drain efficiency, H2, H3, peak drain voltage, drain voltage at switch turn-on and drain capacitance by charge against every code at tt, ss_hot and ff_cold, codes forced through `signoff sim benches/sweep.toml`, with Cb beside every point (doc/sweep_*.csv, doc/sweep.png) |
+| `make crossings` | each block's shortest bench at four crossings of the ranges, outside CI (doc/crossings.rst); a bench that crashes or prints no figure stops it |
+| `make model-fit` | fits the model's free constants across the block benches and forced-code runs of tt, ss_hot and ff_cold through `signoff sim sizing/model_fit.toml` (sizing/model_fit.json); it fails on a fit that does not converge or misses a bound, and writes the miss into the file |
 | `make calmap` | the model's calibration over vdd 1.62 to 1.98 V, vpa 1.1 to 1.3 V and -40 to 125 C (doc/calmap.csv, doc/calmap.png) |
 | `make records` | also the stage's supply-modulation curve on the model (doc/supply_modulation.csv and .png) and the drain and gate waveforms at the calibrated code (doc/waveforms.png) |
 | `make tables` | regenerates the gm/ID, inverter delay and Ron·Cout tables in sizing/tables/ |
@@ -200,29 +206,42 @@ extraction with each transistor's parallel fingers merged
 1.1 points less drain efficiency than the single fingers (single-code
 run). The core bench of signoff/pa_core.toml runs on Magic's own netlist.
 
-CI runs `.ci/run`: it installs the Python packages, builds the logic
-library, the layout, the OpenROAD flow and the Verilog-A model, runs `make
-test` and prints signoff/pending. On a clean clone on 8 cores it took
-25.7 minutes against the 30 that CI aims at (earlier runs of the same
-benches took 26.0, 29.1, 29.6 and 31.5): pytest (377 tests) took 3.6
-minutes, `signoff run signoff/classe_pa.toml` 19.7 (its rows 13.4 and its
-three faults 6.2), signoff/pa_core.toml 1.6 and the builds the rest; the
-OpenROAD flow alone takes about 1 minute on 2 cores. The whole search
-takes about 4 CPU-minutes a corner and a sample and the pick bench about
-3; the model bench took 2.7 to 4.5 minutes of wall time a corner, most of
-it the transistors' search, and 1.3 to 1.5 minutes a mismatch sample,
-against the plan's 7 and 2. The figures above are those of that run (SIGNOFF OPEN
-on classe_pa, every failing item listed in signoff/pending; SIGNOFF PASS
-on pa_core). The sign-off command labels the whole-circuit rows
-"schematic" because every block but pa_core is one; pa_core is its
-extracted layout in each of them.
+CI runs `.ci/run`: it checks every tool and variable that it uses
+(PDK_ROOT and the sky130A kit under it, FLOW_HOME, ngspice, Verilator,
+Icarus, OpenVAF, OpenROAD, Yosys, Magic, netgen, KLayout, signoff and the
+rest), installs the Python packages, builds the logic library, the layout,
+the OpenROAD flow and the Verilog-A model, runs `make test` and prints
+signoff/pending. CI_DURATION_TEXT
+
+CPU of each bench, single-thread, one run at tt unless stated:
+
+| bench | CPU a corner | CPU a mismatch sample | runs in CI |
+|---|---|---|---|
+| search | about 4.5 min | about 4.5 min | 3 corners, 4 samples |
+| model | 1.6 min at ss_hot to 2.7 min at ff_cold | about 1.5 min | 3 corners, 10 samples |
+| model_own | about 20 s | | 3 corners, and the feed_resistor_narrow fault |
+| pick | 117 s | 110 to 130 s | 3 corners, 10 samples, and the cmp_inputs_swapped fault |
+| compare | 29 s | 29 to 31 s | 3 corners, 10 samples |
+| sample | 23 s | | 3 corners |
+| startup | 9 s | | 3 corners |
+| loop | 1.4 s | | 3 corners |
+| core (signoff/pa_core.toml) | 5 s on the schematic | | 3 corners |
+| logic, flow | 1.5 s and 2.5 s, no corners (`make flow` itself about 66 s) | | once, and the logic_best_dropped fault |
+
+The pick bench was shortened from 171 to 117 CPU-seconds a run (rst_n at
+60 ns, the kept code read 5 ns after done, reltol 2e-3), and the model
+bench's transistor search from 185 to 111 at tt (reltol 1e-3, no stress
+probes); the feed_resistor_narrow fault reruns only the model's own bench.
+The sign-off command labels the whole-circuit rows "schematic" because
+every block but pa_core is one; pa_core is its extracted layout in each of
+them.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; classe_pa is the top level |
-| models/ | the nine-element spiral model of L2 (coil.sp) and the Verilog-A model of the stage and detector (classe_pa.va) |
+| models/ | the nine-element spiral model of L2 and Lm (coil.sp) and the Verilog-A model of the stage and detector (classe_pa.va) |
 | rtl/ | cal_fsm.sv and its wrapper for d_cosim |
 | benches/ | ngspice decks of the sign-off benches and the search bench's measurement; the model bench with its block decks (model.py, model/); the logic's self-checking bench and reset test (logic.py, logic/) |
 | flow/ | the OpenROAD flow's configuration, constraints, run script and timing read-out for cal_fsm |
