@@ -48,17 +48,36 @@ calibration, at the calibrated code.
 | vds_switch_search, vdg_switch_search (V) | 1.27, 1.69 | 0.99, 1.46 | 1.70, 1.89 | at most 1.98 | search, every code |
 | total_power (mW) | 93.4 | | | at most 100, tt only | search |
 | pout spread (dB) | **6.97** | | | at most 4 | search, three corners |
-| sh_settling (ns) | 16.3 | 20.0 | 24.6 | at most 25 | sample |
+| sh_settling (ns) | 16.0 | 22.1 | 24.2 | at most 25 | sample |
 | cmp_decision (ns) | 0.83 to 0.97 | 1.21 to 1.31 | 0.55 to 0.68 | at most 25 | compare |
-| input_startup (ns) | 34.2 | 45.3 | 27.5 | at most 100 | startup |
+| input_startup (ns) | 34.6 | 46.0 | 27.5 | at most 100 | startup |
 | input_stability (deg) | 87.7 | 79.9 | 101.7 | at least 60 | loop |
-| pick_interior, pick_top (dB) | 0.000 | 0.000 | 0.000 | at most 0.3 | pick |
+| pick_interior, pick_top (dB) | 0.0002, 0.0000 | 0.0003, 0.0000 | 0.0001, 0.0000 | at most 0.3 | pick |
 | pick_flat (kept code) | 0 | 0 | 0 | at most 0 | pick |
 | model_agreement (dB) | 0.010 | 0.104 | 0.203 | at most 0.5 | model |
 | model_pout (dBm) | 14.15 | **9.97** | 16.84 | at least 10 | model_own |
 | core_pout (dBm) | 14.19 | 10.18 | 17.06 | at least 10 | core, signoff/pa_core.toml |
 | stretch: pout (dBm) | 14.16 | | | at least 12 | search |
 | stretch: drain_efficiency (%) | 39.4 | | | at least 35 | search |
+
+Mismatch rows, fixed-seed samples at tt:
+
+| row | result | limit | bench |
+|---|---|---|---|
+| cmp_threshold_mismatch, ten samples | lowest 4.50 mV over the samples and six common modes | above 0 | compare |
+| pick_interior_mismatch, ten samples | deficit at most 0.0002 dB | at most 0.3 dB | pick |
+| cal_error_mismatch, four samples | worst 0.001 dB, code 0 kept in every sample | at most 0.5 dB | search |
+| model_cal_error, ten samples | worst 0.074 dB | at most 0.5 dB | model |
+
+Rows at one corner, which no process corner reaches:
+
+| row | result | limit | bench |
+|---|---|---|---|
+| logic_bench | 0 failures | 0 | logic (Icarus) |
+| logic_reset | 0 unknown output bits | 0 | logic (Icarus) |
+| flow_routed | 0 violations | 0 | flow |
+| setup and hold slack, slow | 0.157 and 0.363 ns | at least 0 | flow |
+| setup and hold slack, fast | 1.683 and 0.198 ns | at least 0 | flow |
 
 Bold figures miss their limit and stand in signoff/pending. The core bench
 runs pa_core in the product's surroundings (pa_decap, pa_mid, the detector
@@ -69,22 +88,17 @@ wires) on Magic's own netlist, and agrees with the whole search within
 cascode's drain-to-mid wiring and segment b's gate wire (Design failures).
 The model figures compare the Verilog-A model's calibrated load power with
 the transistors' in the same run; doc/datasheet.md gives the model's
-equations, its parameters at each corner and the datasheet's curves. The
+equations, the benches that give its parameters and the datasheet's curves. The
 search bench also prints cal_gain_over_reset_db, the calibrated power less
 the reset code's slot in the same run (-0.001, 0.018 and 0.006 dB at tt,
 ss_hot and ff_cold), the cascode gate's ripple (75, 50 and 106 mV peak to
 peak), the vdd pin's ripple (7, 5 and 11 mV), the drain at turn-on (2.10,
 1.62 and 2.60 V) and the number of codes that won (0).
 
-Rows without new runs in this revision (sample, compare, startup, loop,
-pick and the mismatch rows) keep the figures of the previous clean-clone
-run above until CI's run replaces them; they are listed with CI's figures
-at the end of this file.
-
 ## Where the optimum lies
 
-Load power falls with every code at every corner (search bench slots at
-forced steps of the search, extracted core): from 14.16 to 13.88 dBm at
+Load power falls with every code at every corner (the search bench's slot
+of each code, extracted core): from 14.16 to 13.88 dBm at
 tt, 10.06 to 9.61 dBm at ss_hot and 17.04 to 16.85 dBm at ff_cold. The
 optimum lies below the bank's range, because code 0 alone carries more
 drain capacitance than the Class-E optimum wants (3.73 pF by charge over
@@ -125,7 +139,7 @@ the clamp keeps the detection on a diode-connected MOS device.
 
 rst_n may rise only once vdd, vpa and the RF drive have been within their
 ranges for at least 100 ns. The self-biased input stage settles in at most
-48 ns after the core rail reaches 90% (startup bench at ss_hot), and the
+46 ns after the core rail reaches 90% (startup bench at ss_hot), and the
 RFC current, the common-node coil's DC block and the detector take the
 rest. The search bench releases rst_n at exactly this minimum, and there
 code 0's reset slot at ss_hot still rises by 0.007 dB between its halves,

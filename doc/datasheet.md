@@ -3,17 +3,26 @@
 flutune-classe is a self-tuning Class-E power amplifier for the 2.4 GHz ISM
 band on SKY130, at transistor level. A single-ended nfet_01v8 switch under
 an nfet_g5v0d10v5 common-gate cascode drives a series L2-C2 branch and a
-low-pass L-match into 50 ohms at 2.44 GHz. At every power-up a small state
-machine steps a 4-bit MIM bank at the switch node through its codes, one
-per 40 MHz cycle, reads a peak detector at the load through a
+low-pass L-match into 50 ohms at 2.44 GHz. A coil from the common node of
+switch and cascode to ground returns the charge that the switch would
+otherwise dump at every turn-on. The switch and its final driver are split
+into two segments, a fifth and four fifths, so that the larger one can be
+turned off by pset for a second output-power setting. At every power-up a
+small state machine steps a 4-bit MIM bank at the switch node through its
+codes, one per 40 MHz cycle, reads a peak detector at the load through a
 sample-and-hold and a StrongARM comparator, and keeps the code whose
 reading beats the best held so far.
 
-Every figure below names its source: the whole-circuit search and the
-block benches of `signoff run signoff/classe_pa.toml` in CI, with pa_core
-as its extracted layout (fingers merged) and every other block as a
-schematic; the Verilog-A model (models/classe_pa.va) in the model bench and
-in `make calmap` and `make records`; or the routed logic from `make flow`.
+Every figure below names its source. The power stage's figures come from
+the search bench of `signoff run signoff/classe_pa.toml`, with pa_core as
+its extracted layout (Magic's extraction, each transistor's fingers merged)
+and every other block as a schematic, and from the core bench of
+`signoff run signoff/pa_core.toml`, which runs pa_core alone on Magic's own
+netlist. Model figures come from the Verilog-A model (models/classe_pa.va)
+in the model bench and in `make calmap` and `make records`, and the logic's
+from the routed design of `make flow`. Figures that were made on the
+previous power stage (R of 16 ohm at the drain, no common-node coil) and
+not rerun say so.
 
 ## Ports and pins
 
@@ -28,6 +37,7 @@ in `make calmap` and `make records`; or the routed logic from `make flow`.
 | rst_n | in | active-low asynchronous reset; its release starts the search |
 | done | out | high once the calibrated code is applied |
 | b0 to b3 | out | bank code, for observation |
+| second output-power setting | not brought out | pa_core's pset is held low inside classe_pa, so both segments of the switch and final driver are always on |
 
 ## Operating conditions
 
@@ -45,46 +55,101 @@ in `make calmap` and `make records`; or the routed logic from `make flow`.
 
 rst_n may rise only once vdd, vpa and the RF drive have been within their
 ranges for at least 100 ns. The self-biased input stage settles in at most
-48 ns after the core rail reaches 90% (startup bench at ss_hot), and the
-RFC current and the detector take about 20 ns more. While rst_n is low,
-code 0 is applied and the sample-and-hold tracks code 0's reading. The
-first rising clock edge after release applies code 1; codes 1 to 15 take
-cycles 0 to 14, and the kept code is applied from cycle 15, when done
-rises: 16 cycles against the limit of 20. A reset in mid-search restarts
-it (logic bench).
+46 ns after the core rail reaches 90% (startup bench at ss_hot), and the RFC current, the common-node coil's DC block and the
+detector take the rest. With rst_n released at this minimum, code 0's
+reset slot at ss_hot still rises by 0.007 dB between its halves (search
+bench), within the 0.01 dB that every slot is held to.
+While rst_n is low, code 0 is applied and the sample-and-hold tracks code
+0's reading. The first rising clock edge after release applies code 1;
+codes 1 to 15 take cycles 0 to 14, and the kept code is applied from cycle
+15, when done rises: 16 cycles against the limit of 20. A reset in
+mid-search restarts it (logic bench).
 
 ## Results
 
-Figures from `signoff run signoff/classe_pa.toml` and
-`signoff run signoff/pa_core.toml` in CI on a clean clone. "Extracted" is
-the whole circuit with pa_core's extracted layout and every other block
-as a schematic; the sign-off command labels such a run "schematic".
-Margin is the distance to the limit at the worst corner.
+The power stage's rows come from the search bench of signoff/classe_pa.toml,
+run one corner at a time (`signoff sim signoff/classe_pa.toml search
+--corner tt --samples 0`, and likewise at ss_hot and ff_cold), with
+pa_core's extracted layout, fingers merged, and every other block as a
+schematic. The sign-off command labels such a run "schematic", and the
+tables call it "extracted". core_pout comes from the core bench of
+`signoff run signoff/pa_core.toml` on Magic's single-finger extraction, in
+the product's surroundings (common-node coil, output network, decoupling,
+detector, pads and bond wires). Margin is the distance to the limit at the
+worst corner.
 
 | row | tt | ss_hot | ff_cold | limit | margin | source | bench |
 |---|---|---|---|---|---|---|---|
-| function_tt, cal_error (dB) | -0.002 | -0.015 | -0.005 | at most 0.5 | 0.50 | extracted | search |
+| function_tt, cal_error (dB) | 0.001 | -0.018 | -0.006 | at most 0.5 | 0.50 | extracted | search |
 | search_cycles | 16 | 16 | 16 | at most 20 | 4 | extracted | search |
-| pout (dBm) | 13.68 | **9.64** | 16.53 | at least 10 | **-0.36** | extracted | search |
-| drain_efficiency (%) | 36.6 | 26.2 | 44.0 | at least 25 | 1.2 | extracted | search |
-| h2 (dBc) | -31.4 | -39.9 | -28.6 | at most -20 | 8.6 | extracted | search |
-| h3 (dBc) | -45.9 | -46.9 | -45.3 | at most -20 | 25.3 | extracted | search |
-| vds_hv (V) | 1.61 | 1.28 | 2.12 | at most 5.5 | 3.38 | extracted | search |
-| vdg_hv (V) | 1.63 | 1.38 | 1.84 | at most 5.5 | 3.66 | extracted | search |
-| vds_switch (V) | 0.94 | 0.80 | 1.14 | at most 1.98 | 0.84 | extracted | search |
-| vdg_switch (V) | 1.71 | 1.47 | 1.91 | at most 1.98 | 0.07 | extracted | search |
-| total_power (mW) | 90.8 | | | at most 100, tt only | 9.2 | extracted | search |
-| pout spread (dB) | **6.88** | | | at most 4 | **-2.88** | extracted | search, three corners |
-| sh_settling (ns) | 16.3 | 20.0 | 24.6 | at most 25 | 0.4 | schematic | sample |
+| pout (dBm) | 14.16 | 10.08 | 17.05 | at least 10 | 0.08 | extracted | search |
+| drain_efficiency (%) | 39.4 | 28.6 | 47.8 | at least 25 | 3.6 | extracted | search |
+| h2 (dBc) | -33.0 | -45.1 | -30.2 | at most -20 | 10.2 | extracted | search |
+| h3 (dBc) | -45.4 | -47.7 | -45.0 | at most -20 | 25.0 | extracted | search |
+| vds_hv (V) | 1.32 | 1.09 | 1.74 | at most 5.5 | 3.76 | extracted | search |
+| vdg_hv (V) | 1.62 | 1.36 | 1.83 | at most 5.5 | 3.67 | extracted | search |
+| vds_switch (V) | 1.24 | 0.98 | 1.67 | at most 1.98 | 0.31 | extracted | search |
+| vdg_switch (V) | 1.68 | 1.46 | 1.88 | at most 1.98 | 0.10 | extracted | search |
+| vds_hv_search (V) | 1.45 | 1.19 | 1.86 | at most 5.5 | 3.64 | extracted | search |
+| vdg_hv_search (V) | 1.96 | 1.75 | 2.17 | at most 5.5 | 3.33 | extracted | search |
+| vds_switch_search (V) | 1.27 | 0.99 | 1.70 | at most 1.98 | 0.28 | extracted | search |
+| vdg_switch_search (V) | 1.69 | 1.46 | 1.89 | at most 1.98 | 0.09 | extracted | search |
+| total_power (mW) | 93.4 | | | at most 100, tt only | 6.6 | extracted | search |
+| pout spread (dB) | **6.97** | | | at most 4 | **-2.97** | extracted | search, three corners |
+| core_pout (dBm) | 14.19 | 10.18 | 17.06 | at least 10 | 0.18 | extracted (pa_core alone, single fingers) | core |
+| stretch: pout (dBm) | 14.16 | | | at least 12 | 2.16 | extracted | search |
+| stretch: drain_efficiency (%) | 39.4 | | | at least 35 | 4.4 | extracted | search |
+
+The locked stress rows (vds_hv to vdg_switch) hold the calibrated code. The
+project's rows vds_hv_search to vdg_switch_search hold every device over
+every code that the search applies, because the common-node coil raises
+the common node's swing. The thin switch comes closest to its limit at
+ff_cold, at 1.70 V from drain to source and 1.89 V from drain to gate
+against 1.98 V.
+
+pout at ss_hot is met, at 10.08 dBm and 28.6% drain efficiency. The plan
+aimed at 10.2 dBm there. The extracted layout loses about 0.3 dB at ss_hot
+against the schematic, mostly to the wiring between the cascode's drain
+and the common node and to segment b's gate wire (Design failures, "Load
+power and drain efficiency miss at ss_hot"), so the stage meets its row by
+0.08 dB and not by the planned 0.2 dB. The core bench gives 40.3%, 29.8%
+and 48.5% drain efficiency at tt, ss_hot and ff_cold, and 0.03, 0.10 and
+0.01 dB more load power than the whole search.
+
+The search bench also prints these figures at the calibrated code:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cal_gain_over_reset_db (dB) | -0.001 | 0.018 | 0.006 |
+| calibrated code, best slot's code, codes that won | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| bank span, code 0's slot to code 15's (dBm) | 14.164 to 13.884 | 10.063 to 9.614 | 17.041 to 16.854 |
+| bank span (dB) | 0.28 | 0.45 | 0.19 |
+| cascode gate ripple, peak to peak (mV) | 75 | 50 | 106 |
+| cascode gate mean while the switch is on (V) | 1.776 | 1.603 | 1.946 |
+| cascode Vds at its current peak (V) | 0.20 | 0.26 | 0.16 |
+| cascode Vgs - Vth at its current peak (V) | 0.77 | 0.65 | 0.96 |
+| vdd pin ripple, peak to peak (mV) | 6.9 | 4.8 | 10.6 |
+| drain at switch turn-on (V) | 2.10 | 1.62 | 2.60 |
+| switch gate on-time (% of the period) | 57.7 | 54.5 | 57.3 |
+
+cal_gain_over_reset_db is the calibrated load power less the reset code's
+slot of the same run. The cascode's Vds stays well below its Vgs - Vth at
+its current peak, so it stays in triode at every corner.
+
+The detection-path, loop, mismatch, logic and flow rows below come from
+`signoff run signoff/classe_pa.toml` in CI on a clean clone with this power
+stage (the run named in the README). The model rows are in the README's
+results table.
+
+| row | tt | ss_hot | ff_cold | limit | margin | source | bench |
+|---|---|---|---|---|---|---|---|
+| sh_settling (ns) | 16.0 | 22.1 | 24.2 | at most 25 | 0.8 | schematic | sample |
 | cmp_decision (ns) | 0.97 | 1.31 | 0.68 | at most 25 | 23.7 | schematic | compare |
-| input_startup (ns) | 34.2 | 45.3 | 27.5 | at most 100 | 54.7 | schematic | startup |
+| input_startup (ns) | 34.6 | 46.0 | 27.5 | at most 100 | 54.0 | schematic | startup |
 | input_stability (deg) | 87.7 | 79.9 | 101.7 | at least 60 | 19.9 | schematic | loop |
-| pick_interior, pick_top (dB) | 0.000 | 0.000 | 0.000 | at most 0.3 | 0.3 | schematic | pick |
+| pick_interior, pick_top (dB) | 0.0002, 0.0000 | 0.0003, 0.0000 | 0.0001, 0.0000 | at most 0.3 | 0.30 | schematic | pick |
 | pick_flat (kept code) | 0 | 0 | 0 | at most 0 | 0 | schematic | pick |
-| model_agreement (dB) | 0.078 | 0.272 | 0.232 | at most 0.5 | 0.23 | model against extracted | model |
-| core_pout (dBm) | 14.07 | 10.17 | 16.77 | at least 10 | 0.17 | extracted (pa_core alone) | core |
-| stretch: pout (dBm) | 13.68 | | | at least 12 | 1.68 | extracted | search |
-| stretch: drain_efficiency (%) | 36.6 | | | at least 35 | 1.6 | extracted | search |
+| model_agreement (dB) | see the README's results table | | | at most 0.5 | | model against extracted | model |
 
 Rows at one corner, which no process corner reaches:
 
@@ -102,10 +167,10 @@ Mismatch rows, fixed-seed samples at tt:
 
 | row | samples | result | limit | source | bench |
 |---|---|---|---|---|---|
-| cal_error_mismatch | 4 | worst -0.0014 dB, code 0 kept in every sample | at most 0.5 dB | extracted | search |
+| cal_error_mismatch | 4 | worst 0.001 dB, code 0 kept in every sample | at most 0.5 dB | extracted | search |
 | cmp_threshold_mismatch | 10 | lowest 4.50 mV over the samples and six common modes | above 0 | schematic | compare |
-| pick_interior_mismatch | 10 | code 10 kept in every sample, deficit under 0.0001 dB | at most 0.3 dB | schematic | pick |
-| model_cal_error | 10 | worst 0.044 dB (flat peak), 0.000 on the corner's own model | at most 0.5 dB | model with transistor hold and comparator | model |
+| pick_interior_mismatch | 10 | deficit at most 0.0002 dB | at most 0.3 dB | schematic | pick |
+| model_cal_error | 10 | worst 0.074 dB | at most 0.5 dB | model with transistor hold and comparator | model |
 
 The slow flow corner is the kit's ss view at 100 C and 1.60 V and the fast
 one its ff view at -40 C and 1.95 V, the nearest that the kit has to
@@ -115,42 +180,64 @@ edge, because the PA and detector settle before the falling-edge strobe.
 
 ## Main curves
 
+On the new stage the search bench's slots fall with every code at every
+corner, from 14.16 to 13.88 dBm at tt, 10.06 to 9.61 dBm at ss_hot and
+17.04 to 16.85 dBm at ff_cold, so the optimum still lies below the bank.
+
 Load power and drain efficiency against code at the three corners, codes
-forced (`make sweep`, sizing/sweep.py, extracted core). Load power falls
-with every code: the optimum lies below the bank.
+forced (`make sweep`, sizing/sweep.py, extracted core). The curves and
+doc/sweep_*.csv come from the previous power stage (R of 16 ohm, no
+common-node coil) and have not been rerun. There too load power falls with
+every code.
 
 ![load power and drain efficiency against code](sweep.png)
 
 Drain and switch-gate voltage at the calibrated code, code 0 at tt
-(sizing/waveforms.py, extracted core). The drain is still near its peak
-when the switch turns on.
+(sizing/waveforms.py, extracted core). This picture also comes from the
+previous power stage and has not been rerun. On the new stage the search
+bench reads the drain at 2.10 V when the switch turns on at tt.
 
 ![drain and gate waveforms](waveforms.png)
 
 The model's calibration over the supply and temperature grid
-(`make calmap`, sizing/calmap.py, model with block benches at each point,
-typical process; table in doc/calmap.csv).
+(`make calmap`, sizing/calmap.py; table in doc/calmap.csv). Its header
+names its run, `signoff sim sizing/model_fit.toml model_own --corner tt
+--samples 0 -j 1 --at vdd=1.62,1.8,1.98 --at vpa=1.1,1.2,1.3 --at
+temp=-40,27,125 --schematic`, in which the model takes its parameters from
+the block benches at each point at signoff's corner tt (typical process,
+resistors and capacitors) on the schematic cells. The map was made on the
+new stage before its final retune, with the output network still at R of
+16 ohm, segment b's header at 400 um, the bank's nodes at half the drain's
+DC and no snubber across Cb.
 
-At typical process the model keeps code 0 at all 27 points of the grid,
-with a calibration gain of 0.000 dB, and its calibrated load power runs
-from 11.2 dBm (1.62 V, 1.1 V, 125 C) to 15.2 dBm (1.98 V, 1.3 V, -40 C);
-13.6 dBm at the nominal point. The process corners are not part of this
-map; ss_hot's 9.64 dBm comes from the transistors.
+On that map the model keeps code 0 at all 27 points of the grid, with a
+calibration gain over code 0's slot of 0.000 dB, and its calibrated load
+power runs from 11.69 dBm (1.62 V, 1.1 V, 125 C) to 15.35 dBm (1.98 V,
+1.3 V, -40 C), 13.84 dBm at the nominal point. The process corners are not
+part of this map. ss_hot's 10.08 dBm comes from the transistors.
 
 ![calibration map](calmap.png)
 
 The stage's supply-modulation curve on the model at tt (`make records`,
-sizing/records.py; doc/supply_modulation.csv).
+sizing/records.py; doc/supply_modulation.csv). Its header names its run,
+`signoff sim sizing/model_fit.toml model_supply --corner tt --samples 0 -j 1
+--at kept=0 --schematic`: the drain rail swept on the model alone, its
+parameters from the block benches at signoff's corner tt, vdd 1.80 V and
+27 C, at code 0, which is also the model search's kept code at 1.2 V. It
+was made on the same schematic as the calibration map, before the final
+retune.
 
-Load power rises from 12.93 dBm at 1.1 V to 14.38 dBm at 1.3 V and the
-drain-rail current from 47.7 to 56.4 mA, with the model's drain
-efficiency flat at 37.4%, because each of its loss terms scales with
-vpa squared.
+Load power rises from 13.17 dBm at 1.1 V to 14.62 dBm at 1.3 V and the
+drain-rail current from 48.3 to 56.4 mA, while the model's drain
+efficiency rises only from 39.0% to 39.5%. Every other loss term of the
+model scales with vpa squared, as the fundamental does, and the
+common-node term does not.
 
 ![load power and drain current against vpa](supply_modulation.png)
 
-pa_core's layout (layout/pa_core_picture.py), 151,550 um2, DRC clean in
-Magic and KLayout and matched in netgen LVS.
+pa_core's layout (layout/pa_core_picture.py), 147,685 um2, is clean in
+Magic and KLayout DRC, matches in netgen LVS and passes
+`signoff run signoff/pa_core.toml` (doc/pa_core_layout.png).
 
 ![pa_core layout](pa_core_layout.png)
 
@@ -158,105 +245,137 @@ Magic and KLayout and matched in netgen LVS.
 
 models/classe_pa.va gives load power, the detector's reading and the
 current of both rails against code, vpa, vdd and temperature. It is
-continuous-time only. Its equations, with C_d the drain capacitance of
-the code and f = 2.44 GHz:
+continuous-time only. Its equations, with f = 2.44 GHz, Δvdd the core rail
+less its reference and ΔT the temperature less 27 C:
 
 | quantity | equation |
 |---|---|
 | drain capacitance | C_d = C_0 + the steps of the bits that are on |
+| bank at the code | C_e,bank and G_bank, the sums of the energy-capacitance and conductance steps of the bits that are on |
+| switch overdrive | V_ov = (1 - s_b)(V_ga + Δvdd - V_t) + s_b (V_gb + Δvdd - V_t), s_b = 0.8 the share of the switch on gateb |
+| on-fraction | D = (1 - s_b) D_a + s_b D_b |
+| stack resistance | Ron = (Ron_cas e^(c_vdd Δvdd) + Ron_sw (vdd_ref - V_t)/V_ov) e^(c_T ΔT) / (2D) |
 | turn-on voltage | V_on = vpa (a_on - b_on X/R)(1 - C_opt/C_d) |
-| turn-on loss | P_cv = C_d V_on^2 f / 2 |
-| fundamental | P_f = k_p vpa^2 R / (R^2 + X^2) / (1 + a_ron Ron/R) - k_cv P_cv |
-| load power | P_load = eta P_f |
-| drain rail | I_pa = (P_f + P_cv + b_cond (Ron/R) P_f) / vpa |
+| turn-on losses | P_cv = C_e0 V_on^2 f / 2, P_cvb = C_e,bank V_on^2 f / 2 |
+| common node | P_mid = C_mid V_m^2 ρ^2 f / 2 + G_mid V_m^2 / 8, V_m = V_mid + Δvdd, ρ = 1 + B_mid / (2π f C_mid) |
+| fundamental | P_0 = k_p vpa^2 R / (R^2 + X^2) sin^2(π D) / (1 + a_ron Ron/R) |
+| bank loss | β = G_bank (R^2 + X^2) / R, P_f = (P_0 - k_cv (P_cv + P_mid) - k_bank P_cvb) / (1 + β), P_bank = β P_f |
+| load power | P_load = η P_f, η = η_net (1 + η_T ΔT) |
+| drain rail | I_pa = (P_f + P_bank + P_cv + P_cvb + P_mid + b_cond (Ron/R) P_f) / vpa |
 | core rail | I_dd = I_dd,ref vdd / vdd_ref |
 | detector | V_det = d0 + d1 A + d2 A^2 + d3 A^3, A = sqrt(2 R_L P_load), through one pole |
 
 Load power peaks where C_d is C_opt, Sokal's finite-Q C1 at R, and falls
-on either side; the bank lies above it at every corner. The physical
-parameters come from short block benches at each corner or sample
-(benches/model/): the stack's Ron and its slope in vdd and temperature
-(DC, switch gate held high), code 0's drain capacitance and each bit's
-step (charge over a 0 to 2 vpa ramp, switch off), the network's R, X and
-efficiency into the load and its temperature slope (AC at 2.44 GHz), the
-detector's reading at seven levels from 6 to 18 dBm, and the core rail's
-current. Values at the corners:
+on either side; the bank lies above it at every corner. The common-node
+term is the energy that the switch discharges at turn-on, that of C_mid
+charged to V_mid, the level where the cascode stops conducting, scaled by
+ρ^2 for what Lm's susceptance returns before turn-on. The coil's own loss
+is taken at half that level. The bank-loss term shares the fundamental with
+the bank's resistance, whose loss is G_bank |V_d1|^2 / 2.
 
-| parameter | tt | ss_hot | ff_cold | bench |
-|---|---|---|---|---|
-| Ron (ohm) | 2.43 | 5.60 | 1.35 | ron |
-| C_0 (pF) | 4.41 | 4.43 | 4.45 | cap |
-| bit 3's step (fF) | 351 | 415 | 296 | cap |
-| C_opt (pF) | 0.914 | 0.898 | 0.869 | Class-E routine at R |
-| R (ohm) | 16.02 | 16.32 | 16.87 | outnet |
-| X (ohm) | 11.55 | 14.56 | 8.28 | outnet |
-| network efficiency | 0.712 | 0.580 | 0.815 | outnet |
-| detector slope at the model's load power (mV/dB) | 114 | 66 | 144 | det, cubic fit |
-| core-rail current (mA) | 14.3 | 11.6 | 16.5 | drive |
+The physical parameters come from short block benches at each corner or
+sample (benches/model/):
 
-The six constants that the equations leave free are fitted once across
-the code sweeps of tt, ss_hot and ff_cold by sizing/model_fit.py
-(`make model-fit`), which commits them with the corners' parameters in
-sizing/model_fit.json: k_p 0.958, a_ron 3.41, k_cv 0.160, a_on 3.51,
-b_on 1.54, b_cond 0.328. The fit's worst error over the 48 sweep points
-is 0.20 dB. k_p lies near the 1.08 of the finite-Q Class-E design for
-this form.
+| parameters | bench | measurement |
+|---|---|---|
+| Ron_cas, Ron_sw, V_t, c_vdd, c_T | ron | DC, both switch gates held at vdd, 100 mA into the drain; a second gate level, a raised vdd and a raised temperature give V_t and the slopes |
+| V_ga, V_gb, D_a, D_b, I_dd,ref | drive | transient at RF from a 0 dBm, 50 ohm source through the input stage and taper, drain held near vpa through 20 ohm; each gate's high level is its mean while above vdd/2, its on-fraction the share of the period there |
+| C_0, the bits' steps, C_e0 and the bits' energy steps | cap | charge and energy over a 0 to 2 vpa ramp in 200 ps, switch off |
+| G_bank's steps | bank | AC at 2.44 GHz, switch off, drain at vpa, code 0 and each bit on alone |
+| C_mid, V_mid, G_mid, B_mid | mid | switch off, drain at 2 vpa, the common node floating and then held at seven levels; pa_mid's admittance at 2.44 GHz |
+| R, X, η_net, η_T | outnet | AC at 2.44 GHz with pads, bond wire and the detector's tap |
+| d0 to d3 | det | readings at seven levels from 6 to 18 dBm, cubic fit |
+| C_opt | Class-E routine at R | |
 
-The fit trades the code slope against the corners' levels: across the
-bank the model's load power falls by 0.14 dB at tt, 0.24 at ss_hot and
-0.11 at ff_cold, against 0.31, 0.54 and 0.21 dB on the transistors
-(`make sweep`). The calibrated code is 0 on both at every corner, so the
-agreement row compares code 0.
+The seven constants that the equations leave free (k_p, a_ron, k_cv,
+k_bank, a_on, b_on, b_cond) are fitted once across single-code points of
+the transistors at every code at tt, ss_hot and ff_cold by
+sizing/model_fit.py (`make model-fit`). a_on and b_on come from the
+points' turn-on voltages, b_cond from their drain efficiency and the rest
+from their load power. The constants, each corner's parameters, the fit's
+error at every point and the code slopes of model and transistors are in
+sizing/model_fit.json, with the run that made them. For the model's
+agreement with the transistors, see the README's results table.
 
-The model assumes that the switch gate reaches its high level every
-cycle; the model bench prints the gate's high level and on-fraction from
-the drive bench beside its figures. A slip that starves the final driver
-(the planted fault feed_resistor_narrow) leaves the model at 13.61 dBm
-while the transistors fall to 10.06 dBm at tt, and model_agreement fails.
+A slip that starves the final driver (the planted fault
+feed_resistor_narrow) lowers the switch gates' high level and on-fraction
+in the drive bench, and with them the model's own load power, so the row
+model_pout_tt_ff_cold fails.
 
 In a mismatch sample the model bench runs the compare and sample benches
 at the seed, the block benches at the seed, and two model searches: the
-corner's own model, and a flat peak with C_opt at code 8, whose codes lie
-within 0.05 dB of the peak. Over the ten samples the comparator's
-threshold ran from 4.50 to 7.51 mV, seven of the ten below the 6.67 mV
-that it has without mismatch (negative offsets), and the S/H pedestal from 1.49 to 1.63 mV; the flat peak
-kept code 0, 0.044 dB below code 8, in every sample. The whole bank spans
-0.14 dB of load power on the model at tt and 0.31 dB on the transistors,
-so model_cal_error cannot reach its limit at tt whatever the loop keeps;
-the pick bench's tables, with 1.15 and 1.3 dB between their best and
-worst codes,
-are what test the loop's choice.
+corner's own model, and a peak case with C_opt at code 8 and the bank's
+steps scaled until load power spans twice the least span at which a kept
+code could miss model_cal_error's limit. On the corner's own model, as on
+the transistors, the optimum lies below the bank, and the transistors'
+whole bank spans only 0.28 dB of load power at tt, so that search cannot
+test the loop's choice. The peak case and the pick bench's tables, with
+1.15 and 1.3 dB between their best and worst codes, are what test it. For
+the figures, see the README's results table.
 
 ## Spread of calibrated power
 
-The spread over the corners is 6.88 dB (9.64 dBm at ss_hot to 16.53 dBm at
-ff_cold, extracted). From single-code runs of the power chain, ff_cold
-against ss_hot: the drain rail gives 1.45 dB, the output network's
+The spread over the corners is 6.97 dB (10.08 dBm at ss_hot to 17.05 dBm
+at ff_cold, search bench, extracted core). We measured its terms on the
+previous power stage, in single-code runs of the power chain, ff_cold
+against ss_hot. The drain rail gives 1.45 dB, the output network's
 efficiency (81% against 58%, almost all of it the coil's met5 through the
 kit's resistor corner and temperature) 1.46 dB, and the stack 4.1 dB, 1.1 dB
 of it as the stage's efficiency and 3.0 dB as the current it draws. The
-three recorded attempts are in doc/failures.rst.
+common-node coil and the lower R at the drain raise every corner alike, so
+the spread stays near the previous stage's 6.88 dB. The four recorded
+attempts are in Design failures ("Spread of calibrated power over the
+corners").
 
 ## Departures from the specification's topology
 
 - There is no fixed shunt MIM beside the bank. The stack's own drain
   capacitance already exceeds the shunt capacitance that load power wants,
   so it stands in the fixed capacitor's place.
-- Each bank unit's switched node is biased to half the drain's DC by two
-  equal high_po resistors, so its troughs stay near ground while the
-  switch is off and code changes settle within the search's slots.
+- A coil Lm hangs from the common node of switch and cascode to ground
+  through a DC block Cb (cells/pa_mid.sp), with an RC snubber across Cb.
+  While the switch is off the drain charges the common node, about 4 pF,
+  through the cascode, and the switch dumps that charge at every turn-on.
+  Lm returns part of it, as in Mazzanti, Larcher, Brama and Svelto,
+  "Analysis of reliability and power efficiency in cascode class-E PAs",
+  IEEE Journal of Solid-State Circuits, 2006. Lm is a 1.16 nH met5 spiral
+  (2 turns, 250 um outer side, 30 um trace) with a Q of 10 at 2.44 GHz and
+  Cb is 40 pF. On the core bench (schematic, code 0) the coil alone raised
+  ss_hot from 9.75 dBm and 24.3% to 10.07 dBm and 27.3% (Design failures,
+  "Load power and drain efficiency miss at ss_hot"). Cb and the 100 nH RFC
+  form a series resonance near 80 MHz through the cascode, which a code
+  change rings. The snubber, 40 ohm in series with 80 pF, damps it so that
+  code 8's slot settles at ss_hot (Design failures, "Code changes settle
+  through the RFC").
+- Each bank unit's switched node is biased to a quarter of vpa by a high_po
+  divider, with the bias resistor from the drain three times the one to
+  ground. Its troughs then stay within about 0.3 V below ground while the
+  switch is off, a bit that turns on pulls a quarter of the charge out of
+  the drain that a bias at vpa would, and R times the node's capacitance
+  is about 0.6 ns, so a bit that turns off recharges its node early in its
+  slot (Design failures, "Code changes settle through the RFC").
 - The detector is a diode-connected clamp and a source-follower peak
   detector with a two-section RC filter, not a plain diode-connected
-  rectifier: the hold must be charged within one code window, which a
+  rectifier. The hold must be charged within one code window, which a
   diode tap's RC filter could not do.
 
 ## Open items
 
-Each stands in signoff/pending with its reason.
+pout and drain_efficiency at ss_hot are met (10.08 dBm and 28.6%). The
+first five items stand in signoff/pending with their reasons. The others
+are design-review findings whose fixes are planned.
 
 | item | figure | reason |
 |---|---|---|
-| pout at ss_hot | 9.64 dBm against 10 | the stage turns on from 1.9 V of drain and the coil's met5 loses 42% at ss_hot; three recorded attempts within the 100 mW total at tt |
-| pout spread | 6.88 dB against 4 | drain rail and coil 2.9 dB, stack 4.1 dB; three recorded attempts |
-| comparator at ss, -40 C, 1.62 V | no decision at 0.55 V common mode | a crossing outside the sign-off corners (doc/crossings.rst); the detector sits at 0.73 V there and the sample and pick benches meet their rows |
-| bank interior maximum | calibration gain 0.002 to 0.015 dB | the optimum lies below the bank at every corner; the bank spans 0.31 dB at tt, so the cal_error rows cannot fail whatever the loop keeps |
+| pout spread | **6.97 dB** against 4 | drain rail and coil 2.9 dB and stack 4.1 dB on the previous stage; the common-node coil and the lower R raise every corner alike; four recorded attempts (Design failures) |
+| bank interior maximum | bank span 0.28, 0.45 and 0.19 dB at tt, ss_hot and ff_cold; cal_gain_over_reset_db -0.001 to 0.018 dB | the optimum lies below the bank at every corner, so the search keeps code 0; keeping code 15 would cost at most 0.45 dB, under the cal_error rows' 0.5 dB, so only the pick bench's tables and the model's peak case test the loop's choice |
+| model_pout at ss_hot | see the README's results table | the model's calibrated load power at ss_hot is below 10 dBm while the transistors' meets it; the row is held at tt and ff_cold as model_pout_tt_ff_cold |
+| model fit's drain efficiency | beyond the fit's 3-point bound at ss_hot | `make model-fit` converges on load power, but the model's drain efficiency at ss_hot lies further from the transistors' than its bound, so it exits 1; sizing/model_fit.json holds that fit and names the miss |
+| comparator at ss_cold_low (ss, -40 C, 1.62 V) | no decision at 0.55 V common mode | a crossing outside the sign-off corners (Crossings); the detector sat at 0.73 V there on the previous stage, and the sample and pick benches met their rows |
+| hold dragged by the comparator's input (Design review, DR37) | planned | a larger hold capacitor or a buffer, with the detection path's layout |
+| comparator deciding before the detector settles at ff_cold (Design review, DR38) | planned | the decision placed after the detector settles, with the detection path's layout |
+| reset synchroniser (Design review, DR39) | planned | asynchronous assertion and synchronous release of rst_n |
+| one source for every figure (Design review, DR43) | planned | with the detection path's layout |
+| second output-power setting (Design review, DR45) | hardware in pa_core, pset held low | the setting itself and its search at three corners |
+| detector slope and pset changes in the second setting (Design review, DR48) | planned | with the second setting |
+| CI time with the second setting (Design review, DR49) | planned | with the second setting |
