@@ -538,3 +538,18 @@ otherwise.
        tt with the other corners run by a make target and written down.
      - CI's duration on a clean clone (planned)
      - open (planned); CI's time per bench in the README
+   * - DR50, DR52
+     - The drive arriving or stopping while vpa is up overstresses the
+       thin switch, the cascode and the drain.
+     - critical
+     - The datasheet's power sequence: vpa up after the drive, down
+       before it stops.
+     - reading; burst bench (planned)
+     - documented
+   * - DR51
+     - Without drive the chain toggles near 300 MHz at ff_cold, through
+       the core rail's lead.
+     - critical
+     - None kept; three attempts in Design failures.
+     - idle bench
+     - open; idle rows in signoff/pending

@@ -260,6 +260,83 @@ stage, and the phase margin fell to 51 degrees at ff, 125 C and 1.62 V.
 Fix: Wp of 16 um puts the trip point 20 to 46 mV above the taper's at every
 corner, and the margin there is 96 degrees.
 
+The chain's rest without drive was judged then by that small-signal margin
+alone. No transient without drive was run, and at ff with the rail at
+1.98 V the chain does not rest (next entry).
+
+Driver chain oscillates without drive at ff
+-------------------------------------------
+
+Without drive the chain should rest with the switch gates low. The idle
+bench (benches/idle.sp: input stage, taper, extracted pa_core, pa_mid,
+pa_outnet, pa_decap and the detector in the search bench's surroundings,
+both rails through 1 nH and 0.2 ohm, code 0) runs four cases of 200 ns and
+judges the last 40 ns of each: the supply ramp with no drive, and the drive
+stopped within 1 ns at 100 ns, each with vpa up and with vpa held at 0 V.
+tt, ss_hot, ss_cold_low, ff_hot_low and ss_passives_low rest in every
+case. At ff_cold the switch gates cross vdd/2 44 to 46 times in every case
+(near 300 MHz), the load takes 10.4 dBm and vpa 32.6 mA with vpa up, and
+-28.1 dBm with vpa at 0 V. ff, 125 C, 1.98 V and 1.3 V toggles in every
+case, and ff_passives_high after the drive stops. With the core rail's
+lead at 1 pH every case at ff_cold rests.
+
+Cause: the coupling capacitor holds the input stage's gate to the source
+at a few hundred MHz, so its output follows the core rail with a gain of
+about 3, while the taper's trip point moves by about half the rail's
+change. Without drive the input stage sits 16 to 27 mV above the taper's
+trip point (DC operating points at tt, ss_hot, ff_cold and ff, 125 C,
+1.98 V), the taper's first inverter sits in its linear region, and at ff
+the chain's own current through the rail's lead, into the lead and
+decoupling's resonance near 350 MHz, moves the input stage's output across
+the taper's trip point once the supply ramp or the drive's stop has kicked
+it. The loop bench's margin is that of the bias loop at its operating
+point, which is quiet, so it did not show this. More decoupling (400 and
+600 pF) only lowered the toggle's frequency.
+
+Attempts, in scratch copies of pa_input and pa_taper, judged by the idle
+bench at ff_cold, ff, 125 C and 1.98 V with the passives nominal and low,
+and ff_passives_high, and by the search bench at ss_hot (extracted core):
+
+- Attempt 1, a larger offset at the taper. The taper's first nfet at 16 or
+  20 um instead of 12 um rests in every case at ff_cold, ff_passives_high
+  and ff, 125 C with the passives nominal, but the same offset
+  sets the switch gate's on-time with drive at ss_hot, which fell from 47%
+  to 35% and 21%, and load power to 8.6 and 3.7 dBm (the idle bench's
+  surroundings with the drive on from t = 0, 48 RF periods from 110 ns).
+  A higher trip point for the taper's second inverter (pfet 130 or 160 um,
+  or nfet 30 um) did not stop the toggle and cost ss_hot its on-time too.
+- Attempt 2, a filtered rail for the input stage: 30 ohm and 100 pF from
+  vdd, the pfet at 12.4 um to restore the trip point against the rail's
+  drop, and Rf at 17 kohm so that the bias settles as before. It rests in
+  every case at tt, ss_hot, ff_cold and the five crossings (these with Rf
+  still at 23 kohm), and over ten mismatch samples at each of the two ff,
+  125 C cases, with the switch gate at most 0.063 V. 30 ohm with 50 pF
+  still toggled at ff, 125 C with the passives low, 40 ohm with 40 pF with
+  them nominal, and 100 ohm moved the rest point across the taper's. Load
+  power with drive moved by under 0.01 dB. The search at
+  ss_hot then stopped on code 8's slot, whose halves differed by
+  -0.0137 dB against the 0.01 dB that a settled slot is held to (-0.0083
+  dB on the landed stage, -0.0093 dB with the filter and a 1 pH core-rail
+  lead). The input stage's coupling to the rail had been settling the
+  drain's step after a bank code change, and the filter takes it away. In
+  single code-step runs (code 7 to 8 at ss_hot) a larger snubber, Cb at
+  20 pF (Lm at 1.27 nH) or 60 pF, damped decoupling and a second filter
+  section won back at most a third of it, and the best of them, a snubber
+  of 20 ohm and 200 pF, gave -0.0119 dB in the search.
+- Attempt 3, the filtered rail with the taper's second nfet at 50 um, which
+  lengthens the switch's on-time. Code 8's slot at ss_hot settled
+  (-0.0086 dB) and load power rose to 14.42, 10.63 and 17.23 dBm, but the
+  total at tt rose to 101.7 mW against the 100 mW limit, and every slot
+  after the reset rose between its halves, by up to 0.005 dB at tt and
+  0.008 dB at ff_cold. We take this to be the filtered rail lagging the
+  disturbances that the comparator and the logic put on the core rail every
+  cycle; it was not separated further.
+
+None is kept. The idle rows stand in signoff/pending at ff_cold and are
+held at tt and ss_hot. A fix must stop the toggle without taking the input
+stage's coupling to the rail away from the search's code steps, or settle
+those steps by other means first.
+
 Bench measurements that read the wrong figure
 ---------------------------------------------
 

@@ -37,6 +37,7 @@ CROSSINGS = "standin_loop_crossings.sp"
 DETECTION = "standin_detection.sp"
 CHAIN = "standin_chain.sp"
 PICK = "standin_pick.sp"
+IDLE = "standin_idle.sp"
 
 # Edits to the copies of the stand-ins
 ROUTE_GATE_AWAY = (STARTUP, "gate", "bias")
@@ -93,6 +94,13 @@ RUNS = {
     "sample_garbled": ("sample", [CHAIN, DETECTION], [(DETECTION, "in hold track load vdd vss", "in hold track vdd vss")]),
     "startup_garbled": ("startup", [STARTUP, LOADS], [(STARTUP, "in out vdd vss", "in out vdd")]),
     "loop_garbled": ("loop", [LOOP, RESISTOR, LOADS], [(LOOP, "in out vdd vss", "in out vdd")]),
+    "idle": ("idle", [IDLE], []),
+    "idle_toggling": ("idle", [IDLE], [(IDLE, "toggle=0 ", "toggle=1 ")]),
+    "idle_gateb": ("idle", [IDLE], [(IDLE, "toggle_b=0", "toggle_b=1")]),
+    "idle_stops_early": ("idle", [IDLE], [(IDLE, "toggle=0 ", "toggle=1 "), (IDLE, "end=1 ", "end=150n ")]),
+    "idle_starts_late": ("idle", [IDLE], [(IDLE, "toggle=0 ", "toggle=1 "), (IDLE, "start=140n ", "start=170n ")]),
+    "idle_gateb_unfollowing": ("idle", [IDLE], [(IDLE, "follow=1", "follow=0")]),
+    "idle_garbled": ("idle", [IDLE], [(IDLE, "gate gateb mid cg n0", "gate mid cg n0")]),
 }
 
 
@@ -538,3 +546,55 @@ def test_pick_known_answer(runs, name, expected):
     figures = measured(runs[name].result(), *PICK_FIGURES)
     for figure, value, want in zip(PICK_FIGURES, figures, expected):
         assert value == pytest.approx(want, abs=2e-3), figure
+
+
+# IDLE
+# Stand-ins: each switch gate crosses vdd/2 twice a period of its cosine, at 2.5 + 5k ns at 100 MHz
+# and at 1.67 + 3.33k ns at 150 MHz, so none falls on an edge of the 160 to 200 ns window. A toggle
+# starts at a crest, so one that starts at 170 ns adds that step to its six crossings. rf_out
+# carries 0.1 V at 200 MHz from 150 ns, after 1 V before; the 1 nH bond wire into 50 ohm passes
+# 1/(1 + (wL/50)^2) of its power. The drain draws 1 mA at 1.2 V and the core rail 1 mA at 1.8 V,
+# each through its 0.2 ohm lead and, for vpa, the RFC's 0.5 ohm. vpa is 0 V in the last two cases.
+
+IDLE_FIGURES = ["gate_crossings", "pout_dbm", "vpa_ma", "vdd_ma"]
+IDLE_POWER_DBM = 10 * np.log10(0.1**2 / 2 / 50 / (1 + (2 * np.pi * 200e6 * BOND_L / LOAD_R) ** 2) / 1e-3)
+IDLE_VPA_MA = 1e3 * 1.2 / (1.2e3 + 0.2 + 0.5)
+IDLE_VDD_MA = 1e3 * 1.8 / (1.8e3 + 0.2)
+# Both gates follow the 2.44 GHz drive above 0.2 V over the drive's last 40 ns: 97.6 periods, two
+# crossings each
+IDLE_DRIVE_CROSSINGS = 2 * 2 * 2.44e9 * 40e-9
+
+
+@pytest.mark.parametrize("name, crossings", [
+    ("idle", 0),
+    ("idle_toggling", 8),
+    ("idle_gateb", 12),
+    ("idle_stops_early", 0),
+    ("idle_starts_late", 7),
+])
+def test_idle_known_answer(runs, name, crossings):
+    gate_crossings, pout_dbm, vpa_ma, vdd_ma = checked(runs[name].result(), *IDLE_FIGURES)
+    assert gate_crossings == [crossings] * 4
+    assert pout_dbm == pytest.approx([IDLE_POWER_DBM] * 4, abs=0.01)
+    assert vpa_ma == pytest.approx([IDLE_VPA_MA, IDLE_VPA_MA, 0, 0], abs=1e-4)
+    assert vdd_ma == pytest.approx([IDLE_VDD_MA] * 4, abs=1e-4)
+
+
+def test_idle_driven_cases_follow_the_drive(runs):
+    drive_crossings, = checked(runs["idle"].result(), "drive_crossings")
+    assert drive_crossings == pytest.approx([IDLE_DRIVE_CROSSINGS] * 2, abs=2)
+
+
+def test_idle_gate_that_misses_the_drive_stops_the_run(runs):
+    run = runs["idle_gateb_unfollowing"].result()
+    assert run.returncode != 0, run.log[-4000:]
+    assert "drive_crossings" not in run.figures
+    assert re.search(r"idle: the switch gates crossed vdd/2 only", run.log), run.log[-4000:]
+
+
+def test_idle_garbled_standin_fails(runs):
+    run = runs["idle_garbled"].result()
+    assert run.returncode != 0, run.log[-4000:]
+    assert not run.figures, run.figures
+    assert "Too few parameters for subcircuit" in run.log or "Too many parameters for subcircuit" in run.log, \
+        run.log[-4000:]

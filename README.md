@@ -52,6 +52,8 @@ calibration, at the calibrated code.
 | cmp_decision (ns) | 0.83 to 0.97 | 1.21 to 1.31 | 0.55 to 0.68 | at most 25 | compare |
 | input_startup (ns) | 34.6 | 46.0 | 27.5 | at most 100 | startup |
 | input_stability (deg) | 87.7 | 79.9 | 101.7 | at least 60 | loop |
+| idle_gate_crossings | 0 | 0 | **44 to 46** | at most 0 | idle |
+| idle_pout (dBm) | -82.2 | -90.6 | **10.4** | at most -40 | idle |
 | pick_interior, pick_top (dB) | 0.0002, 0.0000 | 0.0003, 0.0000 | 0.0001, 0.0000 | at most 0.3 | pick |
 | pick_flat (kept code) | 0 | 0 | 0 | at most 0 | pick |
 | model_agreement (dB) | 0.010 | 0.104 | 0.203 | at most 0.5 | model |
@@ -130,7 +132,7 @@ the clamp keeps the detection on a diode-connected MOS device.
 |---|---|---|
 | rf_in | in | RF drive, 0 dBm from 50 ohm, AC-coupled on chip |
 | rf_out | out | load, 50 ohm |
-| drain | in | drain rail through the off-chip 100 nH RFC |
+| drain | in | drain rail through the off-chip 100 nH RFC; vpa rises and falls only in the order below |
 | vdd, vss | supply | core rail 1.62 to 1.98 V, ground |
 | clk | in | 40 MHz calibration clock |
 | rst_n | in | active-low reset; its rising edge starts the search |
@@ -145,8 +147,20 @@ rest. The search bench releases rst_n at exactly this minimum, and there
 code 0's reset slot at ss_hot still rises by 0.007 dB between its halves,
 within the 0.01 dB that the search holds every slot to. With rst_n
 released after 60 ns on the stage without the coil, code 0's slot at
-ss_hot read 0.08 dB below its settled load power. pset is held low inside
-classe_pa: the second output-power setting is not brought out yet.
+ss_hot read 0.08 dB below its settled load power.
+
+vdd comes up first, then the drive. vpa is brought up only once the drive
+is present, and brought down to 0 V before the drive stops. The stage does
+not tolerate the drive arriving or stopping while vpa is up: the thin
+switch exceeds its voltage limit when the drive arrives, and the cascode
+and the drain exceed theirs when it stops.
+
+Without drive the driver chain rests with the switch off at tt and ss_hot.
+At ff_cold it goes on toggling near 300 MHz, sustained through the core
+rail's 1 nH lead (idle bench, the datasheet's section "Without drive"),
+also with vpa at 0 V as in the sequence's first step, before the drive
+arrives. This is an open item. pset is held low inside classe_pa: the
+second output-power setting is not brought out yet.
 
 ## Spread of calibrated power
 
@@ -244,6 +258,7 @@ CPU of each bench, single-thread, one run at tt unless stated:
 | sample | 23 s | | 3 corners |
 | startup | 9 s | | 3 corners |
 | loop | 1.4 s | | 3 corners |
+| idle | about 30 s | | 3 corners |
 | core (signoff/pa_core.toml) | 5 s on the schematic | | 3 corners |
 | logic, flow | 1.5 s and 2.5 s, no corners (`make flow` itself about 66 s) | | once, and the logic_best_dropped fault |
 

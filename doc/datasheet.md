@@ -30,7 +30,7 @@ not rerun say so.
 |---|---|---|
 | rf_in | in | RF drive, 0 dBm from 50 ohm, AC-coupled on chip |
 | rf_out | out | load, 50 ohm, through a pad and bond wire |
-| drain | in | drain rail through the off-chip 100 nH RFC, 0.5 ohm |
+| drain | in | drain rail through the off-chip 100 nH RFC, 0.5 ohm; vpa rises and falls only as the power sequence states (Reset rule and power sequence) |
 | vdd | supply | core rail: driver, cascode gate, detector, comparator, logic |
 | vss | supply | ground |
 | clk | in | 40 MHz calibration clock, through a kit clock buffer |
@@ -49,9 +49,10 @@ not rerun say so.
 | RF drive | 0 dBm available from 50 ohm at 2.44 GHz |
 | calibration clock | 40 MHz, 100 ps edges |
 | load | 50 ohm |
+| supply leads | each rail through 1 nH and 0.2 ohm, as in every whole-circuit bench; the idle rows below are shown with this lead on the core rail |
 | sign-off corners | tt (1.8 V, 1.2 V, 27 C); ss_hot (ss, high R and C, 1.62 V, 1.1 V, 125 C); ff_cold (ff, low R and C, 1.98 V, 1.3 V, -40 C) |
 
-## Reset rule
+## Reset rule and power sequence
 
 rst_n may rise only once vdd, vpa and the RF drive have been within their
 ranges for at least 100 ns. The self-biased input stage settles in at most
@@ -59,11 +60,51 @@ ranges for at least 100 ns. The self-biased input stage settles in at most
 detector take the rest. With rst_n released at this minimum, code 0's
 reset slot at ss_hot still rises by 0.007 dB between its halves (search
 bench), within the 0.01 dB that every slot is held to.
+
+vdd comes up first, then the drive. vpa is brought up only once the drive
+is present, and brought down to 0 V before the drive stops. The stage does
+not tolerate the drive arriving or stopping while vpa is up: the thin
+switch exceeds its voltage limit when the drive arrives, and the cascode
+and the drain exceed theirs when it stops.
+
 While rst_n is low, code 0 is applied and the sample-and-hold tracks code
 0's reading. The first rising clock edge after release applies code 1;
 codes 1 to 15 take cycles 0 to 14, and the kept code is applied from cycle
 15, when done rises: 16 cycles against the limit of 20. A reset in
 mid-search restarts it (logic bench).
+
+## Without drive
+
+Without drive the self-biased input stage sits at its own trip point, 16
+to 27 mV above the taper's, and the taper's second inverter and the final
+driver are to hold both switch gates low, so that vpa feeds only the
+bank's bias dividers. The idle bench (benches/idle.sp) shows this state in
+the search bench's surroundings, with the core rail and the drain rail each
+through 1 nH and 0.2 ohm, the input stage, taper, extracted pa_core,
+pa_mid, pa_outnet, pa_decap and the detector, at code 0. It runs four
+cases of 200 ns and judges the last 40 ns of each: the supply ramp with no
+drive, and the drive stopped within 1 ns at 100 ns, each with vpa up and
+with vpa held at 0 V. Figures from the idle bench in `signoff run
+signoff/classe_pa.toml` (CI), the crossings from `signoff sim
+benches/crossings.toml idle --corner
+ss_cold_low,ff_hot_low,ff_hot_high,ff_passives_high,ss_passives_low`:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| switch-gate crossings of vdd/2, every case | 0 | 0 | **44 to 46** |
+| load power, worst case (dBm) | -82.2 | -90.6 | **10.4** |
+| vpa current with vpa up (mA) | 0.43 to 0.48 | 0.36 to 0.43 | **32.5 to 32.6** |
+| vdd current (mA) | 0.85 | 0.53 | 3.9 to 4.8 |
+
+At tt and ss_hot the chain rests. At ff_cold it does not: the switch gates
+toggle near 300 MHz after the supply ramp and after the drive stops, with
+vpa up (10.4 dBm into the load) and at 0 V (-28.1 dBm), sustained through
+the core rail's lead (Design failures, "Driver chain oscillates without
+drive at ff"). ss_cold_low, ff_hot_low and ss_passives_low rest; ff at
+125 C, 1.98 V and 1.3 V toggles in every case, and ff_passives_high after
+the drive stops. vdd up with no drive is also the power sequence's first
+step, and at ff_cold the chain toggles there too. This is an open item, and
+the idle rows stand in signoff/pending.
 
 ## Results
 
@@ -362,13 +403,14 @@ corners").
 ## Open items
 
 pout and drain_efficiency at ss_hot are met (10.08 dBm and 28.6%). The
-first five items stand in signoff/pending with their reasons. The others
+first six items stand in signoff/pending with their reasons. The others
 are design-review findings whose fixes are planned.
 
 | item | figure | reason |
 |---|---|---|
 | pout spread | **6.97 dB** against 4 | drain rail and coil 2.9 dB and stack 4.1 dB on the previous stage; the common-node coil and the lower R raise every corner alike; four recorded attempts (Design failures) |
 | bank interior maximum | bank span 0.28, 0.45 and 0.19 dB at tt, ss_hot and ff_cold; cal_gain_over_reset_db -0.001 to 0.018 dB | the optimum lies below the bank at every corner, so the search keeps code 0; keeping code 15 would cost at most 0.45 dB, under the cal_error rows' 0.5 dB, so only the pick bench's tables and the model's peak case test the loop's choice |
+| idle rows, without drive | **44 to 46 crossings and 10.4 dBm** at ff_cold | the driver chain toggles near 300 MHz through the core rail's lead, also at ff, 125 C and at ff_passives_high (Without drive); three recorded attempts (Design failures); the rows are held at tt and ss_hot |
 | model_pout at ss_hot | see the README's results table | the model's calibrated load power at ss_hot is below 10 dBm while the transistors' meets it; the row is held at tt and ff_cold as model_pout_tt_ff_cold |
 | model fit's drain efficiency | beyond the fit's 3-point bound at ss_hot | `make model-fit` converges on load power, but the model's drain efficiency at ss_hot lies further from the transistors' than its bound, so it exits 1; sizing/model_fit.json holds that fit and names the miss |
 | comparator at ss_cold_low (ss, -40 C, 1.62 V) | no decision at 0.55 V common mode | a crossing outside the sign-off corners (Crossings); the detector sat at 0.73 V there on the previous stage, and the sample and pick benches met their rows |
