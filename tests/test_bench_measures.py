@@ -186,7 +186,7 @@ def stopped(run, names, reason):
 # GARBLED STAND-IN
 
 @pytest.mark.parametrize("name", ["startup_garbled", "loop_garbled", "sample_garbled", "compare_garbled",
-                                  "pick_garbled"])
+                                  "pick_garbled", "idle_garbled"])
 def test_garbled_standin_fails(runs, name):
     run = runs[name].result()
     assert run.returncode != 0, run.log[-4000:]
@@ -590,11 +590,3 @@ def test_idle_gate_that_misses_the_drive_stops_the_run(runs):
     assert run.returncode != 0, run.log[-4000:]
     assert "drive_crossings" not in run.figures
     assert re.search(r"idle: the switch gates crossed vdd/2 only", run.log), run.log[-4000:]
-
-
-def test_idle_garbled_standin_fails(runs):
-    run = runs["idle_garbled"].result()
-    assert run.returncode != 0, run.log[-4000:]
-    assert not run.figures, run.figures
-    assert "Too few parameters for subcircuit" in run.log or "Too many parameters for subcircuit" in run.log, \
-        run.log[-4000:]
