@@ -550,6 +550,7 @@ otherwise.
      - Without drive the chain toggles near 300 MHz at ff_cold, through
        the core rail's lead.
      - critical
-     - None kept; three attempts in Design failures.
-     - idle bench
-     - open; idle rows in signoff/pending
+     - A wider input stage and a taper whose first trip point sits 55 to
+       67 mV below the input stage's rest.
+     - idle bench; fault taper_ratio_usual
+     - fixed

@@ -262,7 +262,7 @@ corner, and the margin there is 96 degrees.
 
 The chain's rest without drive was judged then by that small-signal margin
 alone. No transient without drive was run, and at ff with the rail at
-1.98 V the chain does not rest (next entry).
+1.98 V the chain did not rest until the next entry's fix.
 
 Driver chain oscillates without drive at ff
 -------------------------------------------
@@ -332,10 +332,30 @@ and ff_passives_high, and by the search bench at ss_hot (extracted core):
   disturbances that the comparator and the logic put on the core rail every
   cycle; it was not separated further.
 
-None is kept. The idle rows stand in signoff/pending at ff_cold and are
-held at tt and ss_hot. A fix must stop the toggle without taking the input
-stage's coupling to the rail away from the search's code steps, or settle
-those steps by other means first.
+Fix, a fourth attempt: a larger offset that costs little on-time. The
+first attempt's offset cost on-time at ss_hot because the input stage's
+4 um nfet swung its output too little there, so the offset moved the
+taper's switching instants by a large part of the period. The input stage
+is now twice as wide (nfet 8 um, pfet 24 um, the same trip point and a
+gain of 11 at tt). The taper's first inverter is 28/40 um, Wp/Wn 1.43
+against the input stage's 3, which puts the input stage's rest 55, 56 and
+67 mV above its trip point at tt, ss_hot and ff_cold (28 mV at
+ss_cold_low, 91 mV at ff, 125 C and 1.98 V; ten mismatch samples at ff,
+125 C span 82 to 93 mV), and its output rests below 0.4 V. The second
+inverter's nfet at 60 um gives the on-time back. The input stage's
+coupling to the rail is unchanged, so the search's code steps settle as
+before. Every idle case rests at tt, ss_hot and ff_cold and at the five
+crossings (the switch gates at most 0.4 mV), the search bench reads
+14.26, 10.36 and 17.11 dBm (10.08 dBm at ss_hot before) and 97.3 mW at
+tt, and code 8's slot at ss_hot differs by -0.0079 dB between its halves
+(signoff sim signoff/classe_pa.toml search idle loop startup --corner
+tt,ss_hot,ff_cold, and benches/crossings.toml idle at the five
+crossings). The idle rows hold at every corner. One figure moved the wrong
+way: at the crossing ff_passives_high every slot after the reset rises
+between its halves by up to 0.0100 dB (0.0092 dB before), and codes 9 and
+13 stop the search there (signoff/pending). The planted fault
+taper_ratio_usual puts the first inverter back at the taper's usual Wp/Wn
+of 2.5 (20 to 26 mV), and the chain toggles at ff_cold again.
 
 Bench measurements that read the wrong figure
 ---------------------------------------------
@@ -528,7 +548,9 @@ Refitted on the extracted core with the common-node coil, the model's
 load power is within 0.14 dB of the transistors' at every corner and
 code, but its drain efficiency at ss_hot is 3.2 to 3.4 points below the
 transistors', against the fit's own bound of 3 points (``make model-fit``).
-On the schematic of the same stage the worst was 2.6 points.
+On the schematic of the same stage the worst was 2.6 points. Refitted with
+the wider driver chain ("Driver chain oscillates without drive at ff"),
+the figures are 0.13 dB and 2.9 to 3.1 points.
 
 Cause: the extracted stage at ss_hot draws less drain current for the same
 load power than the schematic (29.8% against 27.4% drain efficiency on the

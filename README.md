@@ -34,33 +34,33 @@ calibration, at the calibrated code.
 
 | row | tt | ss_hot | ff_cold | limit | bench |
 |---|---|---|---|---|---|
-| function_tt, cal_error (dB) | 0.001 | -0.018 | -0.006 | at most 0.5 | search |
+| function_tt, cal_error (dB) | 0.000 | -0.011 | -0.008 | at most 0.5 | search |
 | search_cycles | 16 | 16 | 16 | at most 20 | search |
-| pout (dBm) | 14.16 | 10.08 | 17.05 | at least 10 | search |
-| drain_efficiency (%) | 39.4 | 28.6 | 47.8 | at least 25 | search |
-| h2 (dBc) | -33.0 | -45.1 | -30.2 | at most -20 | search |
-| h3 (dBc) | -45.4 | -47.7 | -45.0 | at most -20 | search |
-| vds_hv (V) | 1.32 | 1.09 | 1.74 | at most 5.5 | search |
-| vdg_hv (V) | 1.62 | 1.36 | 1.83 | at most 5.5 | search |
-| vds_switch (V) | 1.24 | 0.98 | 1.67 | at most 1.98 | search |
-| vdg_switch (V) | 1.68 | 1.46 | 1.88 | at most 1.98 | search |
-| vds_hv_search, vdg_hv_search (V) | 1.45, 1.96 | 1.19, 1.75 | 1.86, 2.17 | at most 5.5 | search, every code |
-| vds_switch_search, vdg_switch_search (V) | 1.27, 1.69 | 0.99, 1.46 | 1.70, 1.89 | at most 1.98 | search, every code |
-| total_power (mW) | 93.4 | | | at most 100, tt only | search |
-| pout spread (dB) | **6.97** | | | at most 4 | search, three corners |
-| sh_settling (ns) | 16.0 | 22.1 | 24.2 | at most 25 | sample |
+| pout (dBm) | 14.26 | 10.36 | 17.11 | at least 10 | search |
+| drain_efficiency (%) | 38.8 | 28.1 | 47.3 | at least 25 | search |
+| h2 (dBc) | -31.8 | -38.7 | -29.5 | at most -20 | search |
+| h3 (dBc) | -45.5 | -46.5 | -45.2 | at most -20 | search |
+| vds_hv (V) | 1.40 | 1.18 | 1.81 | at most 5.5 | search |
+| vdg_hv (V) | 1.62 | 1.37 | 1.84 | at most 5.5 | search |
+| vds_switch (V) | 1.22 | 0.95 | 1.63 | at most 1.98 | search |
+| vdg_switch (V) | 1.68 | 1.49 | 1.88 | at most 1.98 | search |
+| vds_hv_search, vdg_hv_search (V) | 1.53, 1.96 | 1.28, 1.76 | 1.94, 2.16 | at most 5.5 | search, every code |
+| vds_switch_search, vdg_switch_search (V) | 1.24, 1.69 | 0.96, 1.49 | 1.66, 1.89 | at most 1.98 | search, every code |
+| total_power (mW) | 97.3 | | | at most 100, tt only | search |
+| pout spread (dB) | **6.75** | | | at most 4 | search, three corners |
+| sh_settling (ns) | 15.6 | 21.7 | 24.6 | at most 25 | sample |
 | cmp_decision (ns) | 0.83 to 0.97 | 1.21 to 1.31 | 0.55 to 0.68 | at most 25 | compare |
-| input_startup (ns) | 34.6 | 46.0 | 27.5 | at most 100 | startup |
-| input_stability (deg) | 87.7 | 79.9 | 101.7 | at least 60 | loop |
-| idle_gate_crossings | 0 | 0 | **44 to 46** | at most 0 | idle |
-| idle_pout (dBm) | -82.2 | -90.6 | **10.4** | at most -40 | idle |
-| pick_interior, pick_top (dB) | 0.0002, 0.0000 | 0.0003, 0.0000 | 0.0001, 0.0000 | at most 0.3 | pick |
+| input_startup (ns) | 37.1 | 48.3 | 28.1 | at most 100 | startup |
+| input_stability (deg) | 87.7 | 82.8 | 95.1 | at least 60 | loop |
+| idle_gate_crossings | 0 | 0 | 0 | at most 0 | idle |
+| idle_pout (dBm) | -82.6 | -89.9 | -77.2 | at most -40 | idle |
+| pick_interior, pick_top (dB) | 0.0002, 0.0000 | 0.0003, -0.0001 | 0.0001, 0.0000 | at most 0.3 | pick |
 | pick_flat (kept code) | 0 | 0 | 0 | at most 0 | pick |
-| model_agreement (dB) | 0.010 | 0.104 | 0.203 | at most 0.5 | model |
-| model_pout (dBm) | 14.15 | **9.97** | 16.84 | at least 10 | model_own |
-| core_pout (dBm) | 14.19 | 10.18 | 17.06 | at least 10 | core, signoff/pa_core.toml |
-| stretch: pout (dBm) | 14.16 | | | at least 12 | search |
-| stretch: drain_efficiency (%) | 39.4 | | | at least 35 | search |
+| model_agreement (dB) | 0.021 | 0.113 | 0.199 | at most 0.5 | model |
+| model_pout (dBm) | 14.23 | 10.24 | 16.91 | at least 10 | model_own |
+| core_pout (dBm) | 14.28 | 10.44 | 17.12 | at least 10 | core, signoff/pa_core.toml |
+| stretch: pout (dBm) | 14.26 | | | at least 12 | search |
+| stretch: drain_efficiency (%) | 38.8 | | | at least 35 | search |
 
 Mismatch rows, fixed-seed samples at tt:
 
@@ -68,8 +68,8 @@ Mismatch rows, fixed-seed samples at tt:
 |---|---|---|---|
 | cmp_threshold_mismatch, ten samples | lowest 4.50 mV over the samples and six common modes | above 0 | compare |
 | pick_interior_mismatch, ten samples | deficit at most 0.0002 dB | at most 0.3 dB | pick |
-| cal_error_mismatch, four samples | worst 0.001 dB, code 0 kept in every sample | at most 0.5 dB | search |
-| model_cal_error, ten samples | worst 0.074 dB | at most 0.5 dB | model |
+| cal_error_mismatch, four samples | worst 0.000 dB, code 0 kept in every sample | at most 0.5 dB | search |
+| model_cal_error, ten samples | worst 0.075 dB | at most 0.5 dB | model |
 
 Rows at one corner, which no process corner reaches:
 
@@ -85,32 +85,33 @@ Bold figures miss their limit and stand in signoff/pending. The core bench
 runs pa_core in the product's surroundings (pa_decap, pa_mid, the detector
 and the wire load at rf_out, both pads on the die side of their bond
 wires) on Magic's own netlist, and agrees with the whole search within
-0.03, 0.10 and 0.01 dB at tt, ss_hot and ff_cold. The plan aimed at
+0.03, 0.08 and 0.01 dB at tt, ss_hot and ff_cold. The plan aimed at
 10.2 dBm at ss_hot; the extracted core loses about 0.3 dB there to the
 cascode's drain-to-mid wiring and segment b's gate wire (Design failures).
 The model figures compare the Verilog-A model's calibrated load power with
 the transistors' in the same run; doc/datasheet.md gives the model's
 equations, the benches that give its parameters and the datasheet's curves. The
 search bench also prints cal_gain_over_reset_db, the calibrated power less
-the reset code's slot in the same run (-0.001, 0.018 and 0.006 dB at tt,
+the reset code's slot in the same run (0.000, 0.011 and 0.008 dB at tt,
 ss_hot and ff_cold), the cascode gate's ripple (75, 50 and 106 mV peak to
-peak), the vdd pin's ripple (7, 5 and 11 mV), the drain at turn-on (2.10,
-1.62 and 2.60 V) and the number of codes that won (0).
+peak), the vdd pin's ripple (7, 5 and 10 mV), the drain at turn-on (2.16,
+1.71 and 2.66 V) and the number of codes that won (0).
 
 ## Where the optimum lies
 
 Load power falls with every code at every corner (the search bench's slot
-of each code, extracted core): from 14.16 to 13.88 dBm at
-tt, 10.06 to 9.61 dBm at ss_hot and 17.04 to 16.85 dBm at ff_cold. The
+of each code, extracted core): from 14.26 to 13.98 dBm at
+tt, 10.35 to 9.90 dBm at ss_hot and 17.11 to 16.92 dBm at ff_cold. The
 optimum lies below the bank's range, because code 0 alone carries more
-drain capacitance than the Class-E optimum wants (3.73 pF by charge over
-the off-interval against a finite-Q C1 of 0.92 pF on the previous stage).
-The search therefore keeps code 0 everywhere. A drain tuning coil that
-moved the optimum into the bank was tried and costs more than it gains
-(Design failures). That the loop finds an interior maximum when one exists
-is shown by the pick bench on known power tables. The code sweep's records
-(doc/sweep.png and doc/sweep_*.csv) are from the previous stage, with R of
-16 ohm and no common-node coil, and were not rerun for this one.
+drain capacitance than the Class-E optimum wants (3.36 pF by charge over
+the off-interval at tt, `make sweep`; on the previous stage 3.73 pF
+against a finite-Q C1 of 0.92 pF). The search therefore keeps code 0
+everywhere. A drain tuning coil that moved the optimum into the bank was
+tried and costs more than it gains (Design failures). That the loop finds
+an interior maximum when one exists is shown by the pick bench on known
+power tables. The code sweep (doc/sweep.png and doc/sweep_*.csv, codes
+forced, extracted core) gives the same load power as the search's slots within
+0.01 dB.
 
 ## Detector
 
@@ -155,17 +156,16 @@ not tolerate the drive arriving or stopping while vpa is up: the thin
 switch exceeds its voltage limit when the drive arrives, and the cascode
 and the drain exceed theirs when it stops.
 
-Without drive the driver chain rests with the switch off at tt and ss_hot.
-At ff_cold it goes on toggling near 300 MHz, sustained through the core
-rail's 1 nH lead (idle bench, the datasheet's section "Without drive"),
-also with vpa at 0 V as in the sequence's first step, before the drive
-arrives. This is an open item. pset is held low inside classe_pa: the
-second output-power setting is not brought out yet.
+Without drive the driver chain rests with the switch off at every corner
+and crossing, after the supply ramp and after the drive stops, with vpa up
+and at 0 V (idle bench, the datasheet's section "Without drive"). pset is
+held low inside classe_pa: the second output-power setting is not brought
+out yet.
 
 ## Spread of calibrated power
 
 The spread across corners was estimated at 5.5 to 6 dB before design. It
-is 6.97 dB (10.08 dBm at ss_hot to 17.05 dBm at ff_cold, extracted core).
+is 6.75 dB (10.36 dBm at ss_hot to 17.11 dBm at ff_cold, extracted core).
 From single-code runs of the previous stage, ff_cold against ss_hot: the
 drain rail gives 1.45 dB, the output network's efficiency (81% against
 58%, almost all of it the coil's met5 through the kit's resistor corner
@@ -258,7 +258,7 @@ CPU of each bench, single-thread, one run at tt unless stated:
 | sample | 23 s | | 3 corners |
 | startup | 9 s | | 3 corners |
 | loop | 1.4 s | | 3 corners |
-| idle | about 30 s | | 3 corners |
+| idle | about 30 s | | 3 corners, and the taper_ratio_usual fault |
 | core (signoff/pa_core.toml) | 5 s on the schematic | | 3 corners |
 | logic, flow | 1.5 s and 2.5 s, no corners (`make flow` itself about 66 s) | | once, and the logic_best_dropped fault |
 

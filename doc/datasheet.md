@@ -56,9 +56,9 @@ not rerun say so.
 
 rst_n may rise only once vdd, vpa and the RF drive have been within their
 ranges for at least 100 ns. The self-biased input stage settles in at most
-46 ns after the core rail reaches 90% (startup bench at ss_hot), and the RFC current, the common-node coil's DC block and the
+48 ns after the core rail reaches 90% (startup bench at ss_hot), and the RFC current, the common-node coil's DC block and the
 detector take the rest. With rst_n released at this minimum, code 0's
-reset slot at ss_hot still rises by 0.007 dB between its halves (search
+reset slot at ss_hot still rises by 0.005 dB between its halves (search
 bench), within the 0.01 dB that every slot is held to.
 
 vdd comes up first, then the drive. vpa is brought up only once the drive
@@ -75,36 +75,36 @@ mid-search restarts it (logic bench).
 
 ## Without drive
 
-Without drive the self-biased input stage sits at its own trip point, 16
-to 27 mV above the taper's, and the taper's second inverter and the final
-driver are to hold both switch gates low, so that vpa feeds only the
-bank's bias dividers. The idle bench (benches/idle.sp) shows this state in
-the search bench's surroundings, with the core rail and the drain rail each
-through 1 nH and 0.2 ohm, the input stage, taper, extracted pa_core,
-pa_mid, pa_outnet, pa_decap and the detector, at code 0. It runs four
-cases of 200 ns and judges the last 40 ns of each: the supply ramp with no
-drive, and the drive stopped within 1 ns at 100 ns, each with vpa up and
-with vpa held at 0 V. Figures from the idle bench in `signoff run
+Without drive the self-biased input stage sits at its own trip point, 55,
+56 and 67 mV above the taper's first inverter's at tt, ss_hot and ff_cold
+(28 to 91 mV at the crossings; DC operating points), so that inverter's
+output rests below 0.4 V, and the taper's second inverter and the final
+driver hold both switch gates low. vpa then feeds only the bank's bias
+dividers. The idle bench (benches/idle.sp) shows this state in the search
+bench's surroundings, with the core rail and the drain rail each through
+1 nH and 0.2 ohm, the input stage, taper, extracted pa_core, pa_mid,
+pa_outnet, pa_decap and the detector, at code 0. It runs four cases of
+200 ns and judges the last 40 ns of each: the supply ramp with no drive,
+and the drive stopped within 1 ns at 100 ns, each with vpa up and with vpa
+held at 0 V. Figures from the idle bench in `signoff run
 signoff/classe_pa.toml` (CI), the crossings from `signoff sim
 benches/crossings.toml idle --corner
 ss_cold_low,ff_hot_low,ff_hot_high,ff_passives_high,ss_passives_low`:
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| switch-gate crossings of vdd/2, every case | 0 | 0 | **44 to 46** |
-| load power, worst case (dBm) | -82.2 | -90.6 | **10.4** |
-| vpa current with vpa up (mA) | 0.43 to 0.48 | 0.36 to 0.43 | **32.5 to 32.6** |
-| vdd current (mA) | 0.85 | 0.53 | 3.9 to 4.8 |
+| figure | tt | ss_hot | ff_cold | crossings |
+|---|---|---|---|---|
+| switch-gate crossings of vdd/2, every case | 0 | 0 | 0 | 0 |
+| switch-gate peak (mV) | 0.001 | 0.007 | 0.001 | at most 0.38 |
+| load power, worst case (dBm) | -82.6 | -89.9 | -77.2 | at most -70.3 |
+| vpa current with vpa up (mA) | 0.43 to 0.48 | 0.36 to 0.43 | 0.52 to 0.56 | 0.37 to 0.51 |
+| vdd current (mA) | 1.26 | 0.77 | 2.50 | 0.14 to 3.65 |
 
-At tt and ss_hot the chain rests. At ff_cold it does not: the switch gates
-toggle near 300 MHz after the supply ramp and after the drive stops, with
-vpa up (10.4 dBm into the load) and at 0 V (-28.1 dBm), sustained through
-the core rail's lead (Design failures, "Driver chain oscillates without
-drive at ff"). ss_cold_low, ff_hot_low and ss_passives_low rest; ff at
-125 C, 1.98 V and 1.3 V toggles in every case, and ff_passives_high after
-the drive stops. vdd up with no drive is also the power sequence's first
-step, and at ff_cold the chain toggles there too. This is an open item, and
-the idle rows stand in signoff/pending.
+The chain rests in every case at every corner and crossing. With a trip
+offset of about 20 mV, as the taper's first inverter had at its usual
+Wp/Wn of 2.5, it went on toggling near 300 MHz at ff through the core
+rail's lead after the supply ramp and after the drive stopped (Design
+failures, "Driver chain oscillates without drive at ff"); the planted fault
+taper_ratio_usual shows this again at ff_cold.
 
 ## Results
 
@@ -121,57 +121,59 @@ worst corner.
 
 | row | tt | ss_hot | ff_cold | limit | margin | source | bench |
 |---|---|---|---|---|---|---|---|
-| function_tt, cal_error (dB) | 0.001 | -0.018 | -0.006 | at most 0.5 | 0.50 | extracted | search |
+| function_tt, cal_error (dB) | 0.000 | -0.011 | -0.008 | at most 0.5 | 0.50 | extracted | search |
 | search_cycles | 16 | 16 | 16 | at most 20 | 4 | extracted | search |
-| pout (dBm) | 14.16 | 10.08 | 17.05 | at least 10 | 0.08 | extracted | search |
-| drain_efficiency (%) | 39.4 | 28.6 | 47.8 | at least 25 | 3.6 | extracted | search |
-| h2 (dBc) | -33.0 | -45.1 | -30.2 | at most -20 | 10.2 | extracted | search |
-| h3 (dBc) | -45.4 | -47.7 | -45.0 | at most -20 | 25.0 | extracted | search |
-| vds_hv (V) | 1.32 | 1.09 | 1.74 | at most 5.5 | 3.76 | extracted | search |
-| vdg_hv (V) | 1.62 | 1.36 | 1.83 | at most 5.5 | 3.67 | extracted | search |
-| vds_switch (V) | 1.24 | 0.98 | 1.67 | at most 1.98 | 0.31 | extracted | search |
-| vdg_switch (V) | 1.68 | 1.46 | 1.88 | at most 1.98 | 0.10 | extracted | search |
-| vds_hv_search (V) | 1.45 | 1.19 | 1.86 | at most 5.5 | 3.64 | extracted | search |
-| vdg_hv_search (V) | 1.96 | 1.75 | 2.17 | at most 5.5 | 3.33 | extracted | search |
-| vds_switch_search (V) | 1.27 | 0.99 | 1.70 | at most 1.98 | 0.28 | extracted | search |
-| vdg_switch_search (V) | 1.69 | 1.46 | 1.89 | at most 1.98 | 0.09 | extracted | search |
-| total_power (mW) | 93.4 | | | at most 100, tt only | 6.6 | extracted | search |
-| pout spread (dB) | **6.97** | | | at most 4 | **-2.97** | extracted | search, three corners |
-| core_pout (dBm) | 14.19 | 10.18 | 17.06 | at least 10 | 0.18 | extracted (pa_core alone, single fingers) | core |
-| stretch: pout (dBm) | 14.16 | | | at least 12 | 2.16 | extracted | search |
-| stretch: drain_efficiency (%) | 39.4 | | | at least 35 | 4.4 | extracted | search |
+| pout (dBm) | 14.26 | 10.36 | 17.11 | at least 10 | 0.36 | extracted | search |
+| drain_efficiency (%) | 38.8 | 28.1 | 47.3 | at least 25 | 3.1 | extracted | search |
+| h2 (dBc) | -31.8 | -38.7 | -29.5 | at most -20 | 9.5 | extracted | search |
+| h3 (dBc) | -45.5 | -46.5 | -45.2 | at most -20 | 25.2 | extracted | search |
+| vds_hv (V) | 1.40 | 1.18 | 1.81 | at most 5.5 | 3.69 | extracted | search |
+| vdg_hv (V) | 1.62 | 1.37 | 1.84 | at most 5.5 | 3.66 | extracted | search |
+| vds_switch (V) | 1.22 | 0.95 | 1.63 | at most 1.98 | 0.35 | extracted | search |
+| vdg_switch (V) | 1.68 | 1.49 | 1.88 | at most 1.98 | 0.10 | extracted | search |
+| vds_hv_search (V) | 1.53 | 1.28 | 1.94 | at most 5.5 | 3.56 | extracted | search |
+| vdg_hv_search (V) | 1.96 | 1.76 | 2.16 | at most 5.5 | 3.34 | extracted | search |
+| vds_switch_search (V) | 1.24 | 0.96 | 1.66 | at most 1.98 | 0.32 | extracted | search |
+| vdg_switch_search (V) | 1.69 | 1.49 | 1.89 | at most 1.98 | 0.09 | extracted | search |
+| total_power (mW) | 97.3 | | | at most 100, tt only | 2.7 | extracted | search |
+| pout spread (dB) | **6.75** | | | at most 4 | **-2.75** | extracted | search, three corners |
+| core_pout (dBm) | 14.28 | 10.44 | 17.12 | at least 10 | 0.44 | extracted (pa_core alone, single fingers) | core |
+| stretch: pout (dBm) | 14.26 | | | at least 12 | 2.26 | extracted | search |
+| stretch: drain_efficiency (%) | 38.8 | | | at least 35 | 3.8 | extracted | search |
 
 The locked stress rows (vds_hv to vdg_switch) hold the calibrated code. The
 project's rows vds_hv_search to vdg_switch_search hold every device over
 every code that the search applies, because the common-node coil raises
 the common node's swing. The thin switch comes closest to its limit at
-ff_cold, at 1.70 V from drain to source and 1.89 V from drain to gate
+ff_cold, at 1.66 V from drain to source and 1.89 V from drain to gate
 against 1.98 V.
 
-pout at ss_hot is met, at 10.08 dBm and 28.6% drain efficiency. The plan
+pout at ss_hot is met, at 10.36 dBm and 28.1% drain efficiency. The plan
 aimed at 10.2 dBm there. The extracted layout loses about 0.3 dB at ss_hot
 against the schematic, mostly to the wiring between the cascode's drain
 and the common node and to segment b's gate wire (Design failures, "Load
-power and drain efficiency miss at ss_hot"), so the stage meets its row by
-0.08 dB and not by the planned 0.2 dB. The core bench gives 40.3%, 29.8%
-and 48.5% drain efficiency at tt, ss_hot and ff_cold, and 0.03, 0.10 and
-0.01 dB more load power than the whole search.
+power and drain efficiency miss at ss_hot"). The wider input stage and the
+taper that holds the chain off without drive (Without drive) lengthen the
+switch's on-time at ss_hot and give 0.28 dB back, so the stage meets its
+row by 0.36 dB. The core bench gives 39.7%, 29.3% and 48.0% drain
+efficiency at tt, ss_hot and ff_cold, and 0.03, 0.08 and 0.01 dB more load
+power than the whole search.
 
 The search bench also prints these figures at the calibrated code:
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cal_gain_over_reset_db (dB) | -0.001 | 0.018 | 0.006 |
+| cal_gain_over_reset_db (dB) | 0.000 | 0.011 | 0.008 |
 | calibrated code, best slot's code, codes that won | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| bank span, code 0's slot to code 15's (dBm) | 14.164 to 13.884 | 10.063 to 9.614 | 17.041 to 16.854 |
+| bank span, code 0's slot to code 15's (dBm) | 14.258 to 13.977 | 10.348 to 9.899 | 17.106 to 16.919 |
 | bank span (dB) | 0.28 | 0.45 | 0.19 |
 | cascode gate ripple, peak to peak (mV) | 75 | 50 | 106 |
 | cascode gate mean while the switch is on (V) | 1.776 | 1.603 | 1.946 |
-| cascode Vds at its current peak (V) | 0.20 | 0.26 | 0.16 |
-| cascode Vgs - Vth at its current peak (V) | 0.77 | 0.65 | 0.96 |
-| vdd pin ripple, peak to peak (mV) | 6.9 | 4.8 | 10.6 |
-| drain at switch turn-on (V) | 2.10 | 1.62 | 2.60 |
-| switch gate on-time (% of the period) | 57.7 | 54.5 | 57.3 |
+| cascode Vds at its current peak (V) | 0.21 | 0.23 | 0.16 |
+| cascode Vgs - Vth at its current peak (V) | 0.77 | 0.67 | 0.96 |
+| vdd pin ripple, peak to peak (mV) | 6.6 | 4.6 | 10.1 |
+| drain at switch turn-on (V) | 2.16 | 1.71 | 2.66 |
+| switch gate on-time (% of the period) | 58.4 | 56.6 | 57.5 |
 
 cal_gain_over_reset_db is the calibrated load power less the reset code's
 slot of the same run. The cascode's Vds stays well below its Vgs - Vth at
@@ -184,11 +186,11 @@ results table.
 
 | row | tt | ss_hot | ff_cold | limit | margin | source | bench |
 |---|---|---|---|---|---|---|---|
-| sh_settling (ns) | 16.0 | 22.1 | 24.2 | at most 25 | 0.8 | schematic | sample |
+| sh_settling (ns) | 15.6 | 21.7 | 24.6 | at most 25 | 0.4 | schematic | sample |
 | cmp_decision (ns) | 0.97 | 1.31 | 0.68 | at most 25 | 23.7 | schematic | compare |
-| input_startup (ns) | 34.6 | 46.0 | 27.5 | at most 100 | 54.0 | schematic | startup |
-| input_stability (deg) | 87.7 | 79.9 | 101.7 | at least 60 | 19.9 | schematic | loop |
-| pick_interior, pick_top (dB) | 0.0002, 0.0000 | 0.0003, 0.0000 | 0.0001, 0.0000 | at most 0.3 | 0.30 | schematic | pick |
+| input_startup (ns) | 37.1 | 48.3 | 28.1 | at most 100 | 51.7 | schematic | startup |
+| input_stability (deg) | 87.7 | 82.8 | 95.1 | at least 60 | 22.8 | schematic | loop |
+| pick_interior, pick_top (dB) | 0.0002, 0.0000 | 0.0003, -0.0001 | 0.0001, 0.0000 | at most 0.3 | 0.30 | schematic | pick |
 | pick_flat (kept code) | 0 | 0 | 0 | at most 0 | 0 | schematic | pick |
 | model_agreement (dB) | see the README's results table | | | at most 0.5 | | model against extracted | model |
 
@@ -208,10 +210,10 @@ Mismatch rows, fixed-seed samples at tt:
 
 | row | samples | result | limit | source | bench |
 |---|---|---|---|---|---|
-| cal_error_mismatch | 4 | worst 0.001 dB, code 0 kept in every sample | at most 0.5 dB | extracted | search |
+| cal_error_mismatch | 4 | worst 0.000 dB, code 0 kept in every sample | at most 0.5 dB | extracted | search |
 | cmp_threshold_mismatch | 10 | lowest 4.50 mV over the samples and six common modes | above 0 | schematic | compare |
 | pick_interior_mismatch | 10 | deficit at most 0.0002 dB | at most 0.3 dB | schematic | pick |
-| model_cal_error | 10 | worst 0.074 dB | at most 0.5 dB | model with transistor hold and comparator | model |
+| model_cal_error | 10 | worst 0.075 dB | at most 0.5 dB | model with transistor hold and comparator | model |
 
 The slow flow corner is the kit's ss view at 100 C and 1.60 V and the fast
 one its ff view at -40 C and 1.95 V, the nearest that the kit has to
@@ -221,56 +223,57 @@ edge, because the PA and detector settle before the falling-edge strobe.
 
 ## Main curves
 
-On the new stage the search bench's slots fall with every code at every
-corner, from 14.16 to 13.88 dBm at tt, 10.06 to 9.61 dBm at ss_hot and
-17.04 to 16.85 dBm at ff_cold, so the optimum still lies below the bank.
+The search bench's slots fall with every code at every corner, from 14.26
+to 13.98 dBm at tt, 10.35 to 9.90 dBm at ss_hot and 17.11 to 16.92 dBm at
+ff_cold, so the optimum still lies below the bank.
 
 Load power and drain efficiency against code at the three corners, codes
-forced (`make sweep`, sizing/sweep.py, extracted core). The curves and
-doc/sweep_*.csv come from the previous power stage (R of 16 ohm, no
-common-node coil) and have not been rerun. There too load power falls with
-every code.
+forced (`make sweep`, sizing/sweep.py, extracted core, doc/sweep_*.csv).
+Code 0 to code 15 runs from 14.25 to 13.97 dBm at tt, 10.35 to 9.89 dBm at
+ss_hot and 17.10 to 16.92 dBm at ff_cold, within 0.01 dB of the search's
+slots, and code 0's drain capacitance by charge over the off-interval is
+3.36 pF at tt.
 
 ![load power and drain efficiency against code](sweep.png)
 
 Drain and switch-gate voltage at the calibrated code, code 0 at tt
-(sizing/waveforms.py, extracted core). This picture also comes from the
-previous power stage and has not been rerun. On the new stage the search
-bench reads the drain at 2.10 V when the switch turns on at tt.
+(sizing/waveforms.py, extracted core): 14.25 dBm and 38.8% drain
+efficiency, the drain between 0.14 and 2.49 V and the switch gate between
+-0.05 and 1.79 V over the plotted periods. The search bench reads the
+drain at 2.16 V when the switch turns on at tt.
 
 ![drain and gate waveforms](waveforms.png)
 
 The model's calibration over the supply and temperature grid
 (`make calmap`, sizing/calmap.py; table in doc/calmap.csv). Its header
 names its run, `signoff sim sizing/model_fit.toml model_own --corner tt
---samples 0 -j 1 --at vdd=1.62,1.8,1.98 --at vpa=1.1,1.2,1.3 --at
-temp=-40,27,125 --schematic`, in which the model takes its parameters from
-the block benches at each point at signoff's corner tt (typical process,
-resistors and capacitors) on the schematic cells. The map was made on the
-new stage before its final retune, with the output network still at R of
-16 ohm, segment b's header at 400 um, the bank's nodes at half the drain's
-DC and no snubber across Cb.
+--samples 0 -j 2 --at vdd=1.62,1.8,1.98 --at vpa=1.1,1.2,1.3 --at
+temp=-40,27,125`, in which the model takes its parameters from the block
+benches at each point at signoff's corner tt (typical process, resistors
+and capacitors), with pa_core's extracted layout and the other cells as
+schematics, and its constants from sizing/model_fit.json.
 
 On that map the model keeps code 0 at all 27 points of the grid, with a
 calibration gain over code 0's slot of 0.000 dB, and its calibrated load
-power runs from 11.69 dBm (1.62 V, 1.1 V, 125 C) to 15.35 dBm (1.98 V,
-1.3 V, -40 C), 13.84 dBm at the nominal point. The process corners are not
-part of this map. ss_hot's 10.08 dBm comes from the transistors.
+power runs from 12.12 dBm (1.62 V, 1.1 V, 125 C) to 15.75 dBm (1.98 V,
+1.3 V, -40 C), 14.23 dBm at the nominal point. The process corners are not
+part of this map. ss_hot's 10.36 dBm comes from the transistors. At the
+crossings ss_cold_low and ff_hot_low, which the fit leaves out, the model
+lies 0.18 and 0.45 dB above the transistors' search (doc/model_crossings.csv,
+`make records`).
 
 ![calibration map](calmap.png)
 
 The stage's supply-modulation curve on the model at tt (`make records`,
 sizing/records.py; doc/supply_modulation.csv). Its header names its run,
 `signoff sim sizing/model_fit.toml model_supply --corner tt --samples 0 -j 1
---at kept=0 --schematic`: the drain rail swept on the model alone, its
-parameters from the block benches at signoff's corner tt, vdd 1.80 V and
-27 C, at code 0, which is also the model search's kept code at 1.2 V. It
-was made on the same schematic as the calibration map, before the final
-retune.
+--at kept=0`: the drain rail swept on the model alone, its parameters
+from the block benches at signoff's corner tt, vdd 1.80 V and 27 C, at
+code 0, which is also the model search's kept code at 1.2 V.
 
-Load power rises from 13.17 dBm at 1.1 V to 14.62 dBm at 1.3 V and the
-drain-rail current from 48.3 to 56.4 mA, while the model's drain
-efficiency rises only from 39.0% to 39.5%. Every other loss term of the
+Load power rises from 13.56 dBm at 1.1 V to 15.01 dBm at 1.3 V and the
+drain-rail current from 52.2 to 61.1 mA, while the model's drain
+efficiency rises only from 39.6% to 40.0%. Every other loss term of the
 model scales with vpa squared, as the fundamental does, and the
 common-node term does not.
 
@@ -341,7 +344,7 @@ agreement with the transistors, see the README's results table.
 A slip that starves the final driver (the planted fault
 feed_resistor_narrow) lowers the switch gates' high level and on-fraction
 in the drive bench, and with them the model's own load power, so the row
-model_pout_tt_ff_cold fails.
+model_pout fails.
 
 In a mismatch sample the model bench runs the compare and sample benches
 at the seed, the block benches at the seed, and two model searches: the
@@ -356,7 +359,7 @@ the figures, see the README's results table.
 
 ## Spread of calibrated power
 
-The spread over the corners is 6.97 dB (10.08 dBm at ss_hot to 17.05 dBm
+The spread over the corners is 6.75 dB (10.36 dBm at ss_hot to 17.11 dBm
 at ff_cold, search bench, extracted core). We measured its terms on the
 previous power stage, in single-code runs of the power chain, ff_cold
 against ss_hot. The drain rail gives 1.45 dB, the output network's
@@ -402,18 +405,18 @@ corners").
 
 ## Open items
 
-pout and drain_efficiency at ss_hot are met (10.08 dBm and 28.6%). The
+pout and drain_efficiency at ss_hot are met (10.36 dBm and 28.1%). The
 first six items stand in signoff/pending with their reasons. The others
 are design-review findings whose fixes are planned.
 
 | item | figure | reason |
 |---|---|---|
-| pout spread | **6.97 dB** against 4 | drain rail and coil 2.9 dB and stack 4.1 dB on the previous stage; the common-node coil and the lower R raise every corner alike; four recorded attempts (Design failures) |
-| bank interior maximum | bank span 0.28, 0.45 and 0.19 dB at tt, ss_hot and ff_cold; cal_gain_over_reset_db -0.001 to 0.018 dB | the optimum lies below the bank at every corner, so the search keeps code 0; keeping code 15 would cost at most 0.45 dB, under the cal_error rows' 0.5 dB, so only the pick bench's tables and the model's peak case test the loop's choice |
-| idle rows, without drive | **44 to 46 crossings and 10.4 dBm** at ff_cold | the driver chain toggles near 300 MHz through the core rail's lead, also at ff, 125 C and at ff_passives_high (Without drive); three recorded attempts (Design failures); the rows are held at tt and ss_hot |
-| model_pout at ss_hot | see the README's results table | the model's calibrated load power at ss_hot is below 10 dBm while the transistors' meets it; the row is held at tt and ff_cold as model_pout_tt_ff_cold |
+| pout spread | **6.75 dB** against 4 | drain rail and coil 2.9 dB and stack 4.1 dB on the previous stage; the common-node coil and the lower R raise every corner alike; four recorded attempts (Design failures) |
+| bank interior maximum | bank span 0.28, 0.45 and 0.19 dB at tt, ss_hot and ff_cold; cal_gain_over_reset_db 0.000 to 0.011 dB | the optimum lies below the bank at every corner, so the search keeps code 0; keeping code 15 would cost at most 0.45 dB, under the cal_error rows' 0.5 dB, so only the pick bench's tables and the model's peak case test the loop's choice |
 | model fit's drain efficiency | beyond the fit's 3-point bound at ss_hot | `make model-fit` converges on load power, but the model's drain efficiency at ss_hot lies further from the transistors' than its bound, so it exits 1; sizing/model_fit.json holds that fit and names the miss |
-| comparator at ss_cold_low (ss, -40 C, 1.62 V) | no decision at 0.55 V common mode | a crossing outside the sign-off corners (Crossings); the detector sat at 0.73 V there on the previous stage, and the sample and pick benches met their rows |
+| comparator at ss_cold_low (ss, -40 C, 1.62 V) | no decision at 0.55 V common mode | a crossing outside the sign-off corners; the detector sits at 0.80 V there, and the pick bench meets its rows |
+| sample-and-hold at ss_cold_low | the hold opens 2.5 mV from the detector's reading, against 1 mV | a crossing outside the sign-off corners; the stage before the wider driver chain missed it too, by 1.2 mV |
+| search at ff_passives_high (ff, -40 C, 1.98 V, high R and C) | codes 9 and 13 rise 0.0100 dB between their halves, against 0.01 | a crossing outside the sign-off corners; every slot after the reset rises by 0.004 to 0.010 dB there, and the stage before the wider driver chain read at most 0.0092 dB |
 | hold dragged by the comparator's input (Design review, DR37) | planned | a larger hold capacitor or a buffer, with the detection path's layout |
 | comparator deciding before the detector settles at ff_cold (Design review, DR38) | planned | the decision placed after the detector settles, with the detection path's layout |
 | reset synchroniser (Design review, DR39) | planned | asynchronous assertion and synchronous release of rst_n |
