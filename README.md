@@ -239,11 +239,11 @@ CI runs `.ci/run`: it checks every tool and variable that it uses
 Icarus, OpenVAF, OpenROAD, Yosys, Magic, netgen, KLayout, signoff and the
 rest), installs the Python packages, builds the logic library, the layout,
 the OpenROAD flow and the Verilog-A model, runs `make test` and prints
-signoff/pending. On a clean clone on 8 cores it took 26.6 minutes (1597 s
-in the run that made the figures above, commit cb19370) against the 28
-that CI aims at: pytest (496 tests) took 5.0 minutes, `signoff run
+signoff/pending. On a clean clone on 8 cores it took 23.1 minutes (1384 s
+in the run that made the figures above, commit e9d3606) against the 28
+that CI aims at: pytest (496 tests) took 4.2 minutes, `signoff run
 signoff/classe_pa.toml` ended SIGNOFF OPEN with every failing item in
-signoff/pending and its three faults caught, and signoff/pa_core.toml
+signoff/pending and its four faults caught, and signoff/pa_core.toml
 ended SIGNOFF PASS.
 
 CPU of each bench, single-thread, one run at tt unless stated:
